@@ -21,8 +21,8 @@ CBLB BLB VSS 12f
 * CK and CKB load of the 15 cells of a row outside column 0
 .subckt seu_slice_rowload CK CKB VDD VSS
 XNGATE VSS CK VSS VSS sky130_fd_pr__nfet_01v8 w=39.0 l=0.20 ad=0 as=0 pd=0 ps=0 $ 60 access gates
-XPDIFF VDD VDD CK VDD sky130_fd_pr__pfet_01v8 w=12.6 l=0.80 ad=0 as=3.402 pd=0 ps=41.4 $ 30 p-set sources
-XNDIFF VSS VSS CKB VSS sky130_fd_pr__nfet_01v8 w=12.6 l=1.20 ad=0 as=3.402 pd=0 ps=41.4 $ 30 n-set sources
+XPDIFF VDD VDD CK VDD sky130_fd_pr__pfet_01v8 w=12.6 l=0.40 ad=0 as=3.402 pd=0 ps=41.4 $ 30 p-set sources
+XNDIFF VSS VSS CKB VSS sky130_fd_pr__nfet_01v8 w=12.6 l=0.60 ad=0 as=3.402 pd=0 ps=41.4 $ 30 n-set sources
 .ends seu_slice_rowload
 
 .subckt seu_slice CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 MODE RST_N Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS

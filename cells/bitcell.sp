@@ -1,4 +1,4 @@
-* batstore hardened bit cell, 24 transistors
+* batstore hardened bit cell, 28 transistors
 
 .subckt bitcell BL BLB CK CKB VDD VSS
 
@@ -21,14 +21,23 @@ XMN3 QB2 Q VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 
 * p-section
 XP3 QPB QP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.40 ad=0.1134 as=0.1134 pd=1.38 ps=1.38 $ hold only, beats P1
 XP5 QP QPB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.40 ad=0.1134 as=0.1134 pd=1.38 ps=1.38 $ hold only, beats P4
-XP1 QPB Q CK VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.80 ad=0.1134 as=0.1134 pd=1.38 ps=1.38 $ set device, weaker than P3
-XP4 QP QB CK VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.80 ad=0.1134 as=0.1134 pd=1.38 ps=1.38 $ set device, weaker than P5
+
+* Each set path is a stack gated by the two core nodes of one value, so a strike that
+* swings one core node cannot open it. Half length each keeps the single device's drive.
+XP1 P1M Q CK VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.40 ad=0.0588 as=0.1134 pd=0.70 ps=1.38 $ set stack, weaker than P3
+XP1B QPB Q2 P1M VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.40 ad=0.1134 as=0.0588 pd=1.38 ps=0.70 $ shares P1M with P1
+XP4 P4M QB CK VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.40 ad=0.0588 as=0.1134 pd=0.70 ps=1.38 $ set stack, weaker than P5
+XP4B QP QB2 P4M VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.40 ad=0.1134 as=0.0588 pd=1.38 ps=0.70 $ shares P4M with P4
 
 * n-section
 XN3 QNB QN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.60 ad=0.1134 as=0.1134 pd=1.38 ps=1.38 $ hold only, beats N1
 XN5 QN QNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.60 ad=0.1134 as=0.1134 pd=1.38 ps=1.38 $ hold only, beats N4
-XN1 QNB Q CKB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.20 ad=0.1134 as=0.1134 pd=1.38 ps=1.38 $ set device, weaker than N3
-XN4 QN QB CKB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.20 ad=0.1134 as=0.1134 pd=1.38 ps=1.38 $ set device, weaker than N5
+
+* set stacks as in the p-section
+XN1 N1M Q CKB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.60 ad=0.0588 as=0.1134 pd=0.70 ps=1.38 $ set stack, weaker than N3
+XN1B QNB Q2 N1M VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.60 ad=0.1134 as=0.0588 pd=1.38 ps=0.70 $ shares N1M with N1
+XN4 N4M QB CKB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.60 ad=0.0588 as=0.1134 pd=0.70 ps=1.38 $ set stack, weaker than N5
+XN4B QN QB2 N4M VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.60 ad=0.1134 as=0.0588 pd=1.38 ps=0.70 $ shares N4M with N4
 
 * state-redundant
 XP6 Q QP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4.0 ad=0.1134 as=0.1134 pd=1.38 ps=1.38 $ long so a section set wrong by a strike cannot drag a floating core node

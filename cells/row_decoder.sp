@@ -54,7 +54,7 @@ XNCKB CKB DRIVEB VSS VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.62 as=1.62 pd
 * one CK line of cells, for the dummy row
 .subckt row_decoder_ckload CK VDD VSS
 XNGATE VSS CK VSS VSS sky130_fd_pr__nfet_01v8 w=41.6 l=0.20 ad=0 as=0 pd=0 ps=0 $ 64 access gates
-XPDIFF VDD VDD CK VDD sky130_fd_pr__pfet_01v8 w=13.44 l=0.80 ad=0 as=3.629 pd=0 ps=44.16 $ 32 set-device sources
+XPDIFF VDD VDD CK VDD sky130_fd_pr__pfet_01v8 w=13.44 l=0.40 ad=0 as=3.629 pd=0 ps=44.16 $ 32 set-device sources
 CWIRE CK VSS 17.4f
 .ends row_decoder_ckload
 

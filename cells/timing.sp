@@ -70,9 +70,9 @@ XNWL5 WLEN WLEN3_N VSS VSS sky130_fd_pr__nfet_01v8 w=10.0 l=0.15 ad=2.7 as=2.7 p
 * replica wordline, a decoder row loaded as one CK and CKB line
 XREPLICAROW VDD VDD WLEN RWL RWLB VDD VSS row_decoder_row
 XNRWLGATE VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=39.0 l=0.20 ad=0 as=0 pd=0 ps=0 $ 60 access gates
-XPRWLDIFF VDD VDD RWL VDD sky130_fd_pr__pfet_01v8 w=13.44 l=0.80 ad=0 as=3.629 pd=0 ps=44.16 $ 32 set-device sources
+XPRWLDIFF VDD VDD RWL VDD sky130_fd_pr__pfet_01v8 w=13.44 l=0.40 ad=0 as=3.629 pd=0 ps=44.16 $ 32 set-device sources
 CRWLWIRE RWL VSS 17.4f
-XNRWLBDIFF VSS VSS RWLB VSS sky130_fd_pr__nfet_01v8 w=13.44 l=1.20 ad=0 as=3.629 pd=0 ps=44.16 $ 32 set-device sources
+XNRWLBDIFF VSS VSS RWLB VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.60 ad=0 as=3.629 pd=0 ps=44.16 $ 32 set-device sources
 CRWLBWIRE RWLB VSS 17.4f
 
 * replica section nodes
@@ -81,12 +81,14 @@ CRWLBWIRE RWLB VSS 17.4f
 * Each copy starts from the rail and is detected at mid-supply, because the cell's own hold levels
 * sit within a threshold of the detectors' trip points at 1.4 V. The wider set devices and lighter
 * loads bring the wait to about three times what the cell needs (0.6 ns against 0.2 ns at tt).
-XNSECSET SECN VDD RWLB VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1.20 ad=0.2268 as=0 pd=2.22 ps=0 $ n-section set device, twice as wide
+XNSECSET SECNM VDD RWLB VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.60 ad=0.1176 as=0 pd=1.12 ps=0 $ n-section set stack, twice as wide
+XNSECSETB SECN VDD SECNM VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.60 ad=0.2268 as=0.1176 pd=2.22 ps=1.12 $ second device of the stack
 XNSECSR VSS SECN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0 as=0 pd=0 ps=0 $ a quarter of a state-redundant gate
 XNSECLATCH VSS SECN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.60 ad=0 as=0 pd=0 ps=0 $ section latch gate
 XNSECDRAIN SECN VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.60 ad=0.1134 as=0 pd=1.38 ps=0 $ section latch drain
 XPSECIDLE SECN RWL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-XPSECSET SECP VSS RWL VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.80 ad=0.4536 as=0 pd=4.02 ps=0 $ p-section set device, four times as wide
+XPSECSET SECPM VSS RWL VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.40 ad=0.2352 as=0 pd=1.96 ps=0 $ p-section set stack, four times as wide
+XPSECSETB SECP VSS SECPM VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.40 ad=0.4536 as=0.2352 pd=4.02 ps=1.96 $ second device of the stack
 XPSECSR VDD SECP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0 as=0 pd=0 ps=0 $ a quarter of a state-redundant gate
 XPSECLATCH VDD SECP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.40 ad=0 as=0 pd=0 ps=0 $ section latch gate
 XPSECDRAIN SECP VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.40 ad=0.1134 as=0 pd=1.38 ps=0 $ section latch drain

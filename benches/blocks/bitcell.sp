@@ -1,7 +1,8 @@
 * bit cell: write, read, hold and 0.7 pC strikes on every storage node
 
 * corner: change the .lib section, .temp, supply and period together
-* (tt 27 1.8 20n, ss -40 1.62 20n, ss -40 1.4 100n, ff 125 1.98 20n); width is the CK pulse
+* (tt 27 1.8 20n, ss -40 1.62 20n, ss -40 1.4 100n, ff 125 1.98 20n); width is the CK pulse and
+* wait the WEP wait, both as the timing block makes them at that corner (doc/records.rst)
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param supply=1.8 period=20n
@@ -18,7 +19,7 @@ VDD VDD 0 {supply}
 VSS VSS 0 0
 
 * stimulus: write the complement, write the bit, read it, one slot each
-.param slot=5n width=1n edge=50p
+.param slot=5n width=1.7n wait=0.6n edge=50p
 .param t1={slot} t2={2*slot} t3={3*slot}
 VPRE PRE_IN 0 PWL(0 0 {t1} 0 {t1+edge} {supply} {t1+width+0.5n} {supply} {t1+width+0.5n+edge} 0
 + {t2} 0 {t2+edge} {supply} {t2+width+0.5n} {supply} {t2+width+0.5n+edge} 0
@@ -29,8 +30,9 @@ VCK CK_IN 0 PWL(0 0 {t1+0.2n} 0 {t1+0.2n+edge} {supply} {t1+0.2n+width} {supply}
 VCKB CKB_IN 0 PWL(0 {supply} {t1+0.2n} {supply} {t1+0.2n+edge} 0 {t1+0.2n+width} 0 {t1+0.2n+width+edge} {supply}
 + {t2+0.2n} {supply} {t2+0.2n+edge} 0 {t2+0.2n+width} 0 {t2+0.2n+width+edge} {supply}
 + {t3+0.2n} {supply} {t3+0.2n+edge} 0 {t3+0.2n+width} 0 {t3+0.2n+width+edge} {supply})
-VWEP WEP_IN 0 PWL(0 0 {t1+0.2n} 0 {t1+0.2n+edge} {supply} {t1+0.2n+width} {supply} {t1+0.2n+width+edge} 0
-+ {t2+0.2n} 0 {t2+0.2n+edge} {supply} {t2+0.2n+width} {supply} {t2+0.2n+width+edge} 0)
+* WEP waits for the sections to reach their access levels, as the timing block's replica makes it
+VWEP WEP_IN 0 PWL(0 0 {t1+0.2n+wait} 0 {t1+0.2n+wait+edge} {supply} {t1+0.2n+width} {supply} {t1+0.2n+width+edge} 0
++ {t2+0.2n+wait} 0 {t2+0.2n+wait+edge} {supply} {t2+0.2n+width} {supply} {t2+0.2n+width+edge} 0)
 VDIN DIN_IN 0 PWL(0 {supply*(1-bit)} {t2-1n} {supply*(1-bit)} {t2-1n+edge} {supply*bit})
 
 * kit drivers, CK and CKB sized like a row driver
@@ -71,6 +73,7 @@ IQNB XCELL.QNB 0 EXP(0 {a_qnb} {tstrike} 45p {tstrike} 145p)
 set num_threads=1
 let lost = 0
 let unlanded = 0
+let inverted = 0
 let worst_recovery = 0
 let tckw = 0
 let tckr = 0
@@ -193,7 +196,19 @@ foreach b 1 0
       let kept = (abs(q[n] - high_q) lt vdd/2) & (abs(q2[n] - high_q) lt vdd/2) & (abs(qb[n] - high_qb) lt vdd/2) & (abs(qb2[n] - high_qb) lt vdd/2)
       let qp_end = qp[n]
       let qnb_end = qnb[n]
-      echo bit $b node $node after $when start $&vstart landed $&landed kept $&kept recovery_ns $&trec_ns end_qp $&qp_end end_qnb $&qnb_end
+
+*     each section must end in the pattern of the stored bit
+      let qpb = v(xcell.qpb)
+      let qn = v(xcell.qn)
+      let p_right = (qp[n] lt qpb[n])
+      let n_right = (qn[n] lt qnb[n])
+      if $b = 0
+        let p_right = (qp[n] gt qpb[n])
+        let n_right = (qn[n] gt qnb[n])
+      end
+      let sections_ok = p_right & n_right
+      echo bit $b node $node after $when start $&vstart landed $&landed kept $&kept sections_ok $&sections_ok recovery_ns $&trec_ns end_qp $&qp_end end_qnb $&qnb_end
+      let const.inverted = const.inverted + 1 - sections_ok
 
       let const.lost = const.lost + 1 - kept
       let const.unlanded = const.unlanded + 1 - landed
@@ -205,7 +220,7 @@ foreach b 1 0
   end
 end
 
-echo bits_lost $&lost strikes_not_landed $&unlanded worst_recovery_ns $&worst_recovery
+echo bits_lost $&lost strikes_not_landed $&unlanded sections_inverted $&inverted worst_recovery_ns $&worst_recovery
 .endc
 
 .end
