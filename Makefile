@@ -57,3 +57,23 @@ blocks:
 
 clean:
 	rm -rf build
+
+# March over all 16 words on the whole macro, outside CI: tt 1.8 V and ss -40 C 1.62 V in
+# fast mode, ss -40 C 1.4 V in low-voltage mode. Each run takes about 7 GB, so they go one
+# at a time and only with 10 GB free.
+.PHONY: march march_crossings
+
+benches/march_stim.sp: benches/march_stim.tcl benches/march_pattern.tcl benches/stimulus.tcl
+	tclsh benches/march_stim.tcl benches/march_stim.sp
+
+MARCH_SIM = free -g | awk '/^Mem:/ { if ($$7 < 10) { print "march: less than 10 GB free"; exit 1 } }' \
+	&& signoff sim benches/march_signoff.toml
+
+march: benches/march_stim.sp
+	$(MARCH_SIM) march_fast --corner tt --out build/march/fast_tt
+	$(MARCH_SIM) march_fast --corner ss --out build/march/fast_ss
+	$(MARCH_SIM) march_lv --corner ss --at vdd=1.4 --out build/march/lv_ss
+
+# block benches at the crossings of the specification's ranges, outside CI
+march_crossings:
+	tclsh benches/march_crossings.tcl build/march/crossings

@@ -1,8 +1,11 @@
 * column: write and read back rows 0 and 15 at tt, 1.8 V
 
+* corner: change the .lib section, .temp and supply together; idle holds the array in hold
+* before the last two reads (one clock period at the crossings, 0 here)
+
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
-.param supply=1.8
+.param supply=1.8 idle=0
 
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include cells/bitcell.sp
@@ -24,20 +27,20 @@ VRST RST_IN 0 PWL(0 0 2n 0 {2n+edge} {supply})
 VPRE PRE_IN 0 PWL(0 0 5n 0 {5n+edge} {supply} 6.5n {supply} {6.5n+edge} 0 10n 0 {10n+edge} {supply}
 + 11.5n {supply} {11.5n+edge} 0 15n 0 {15n+edge} {supply} 16.5n {supply} {16.5n+edge} 0 20n 0
 + {20n+edge} {supply} 21.5n {supply} {21.5n+edge} 0 25n 0 {25n+edge} {supply} 26.5n {supply}
-+ {26.5n+edge} 0 30n 0 {30n+edge} {supply} 31.5n {supply} {31.5n+edge} 0 35n 0 {35n+edge} {supply}
-+ 36.5n {supply} {36.5n+edge} 0 40n 0 {40n+edge} {supply} 41.5n {supply} {41.5n+edge} 0)
++ {26.5n+edge} 0 30n 0 {30n+edge} {supply} 31.5n {supply} {31.5n+edge} 0 {35n+idle} 0 {35n+idle+edge} {supply}
++ {36.5n+idle} {supply} {36.5n+idle+edge} 0 {40n+idle} 0 {40n+idle+edge} {supply} {41.5n+idle} {supply} {41.5n+idle+edge} 0)
 VCK0 CK0_IN 0 PWL(0 0 5.2n 0 {5.2n+edge} {supply} 6.2n {supply} {6.2n+edge} 0 15.2n 0 {15.2n+edge}
 + {supply} 16.2n {supply} {16.2n+edge} 0 25.2n 0 {25.2n+edge} {supply} 26.2n {supply} {26.2n+edge} 0
-+ 40.2n 0 {40.2n+edge} {supply} 41.2n {supply} {41.2n+edge} 0)
++ {40.2n+idle} 0 {40.2n+idle+edge} {supply} {41.2n+idle} {supply} {41.2n+idle+edge} 0)
 VCKB0 CKB0_IN 0 PWL(0 {supply} 5.2n {supply} {5.2n+edge} 0 6.2n 0 {6.2n+edge} {supply} 15.2n {supply}
 + {15.2n+edge} 0 16.2n 0 {16.2n+edge} {supply} 25.2n {supply} {25.2n+edge} 0 26.2n 0 {26.2n+edge}
-+ {supply} 40.2n {supply} {40.2n+edge} 0 41.2n 0 {41.2n+edge} {supply})
++ {supply} {40.2n+idle} {supply} {40.2n+idle+edge} 0 {41.2n+idle} 0 {41.2n+idle+edge} {supply})
 VCK15 CK15_IN 0 PWL(0 0 10.2n 0 {10.2n+edge} {supply} 11.2n {supply} {11.2n+edge} 0 20.2n 0
 + {20.2n+edge} {supply} 21.2n {supply} {21.2n+edge} 0 30.2n 0 {30.2n+edge} {supply} 31.2n {supply}
-+ {31.2n+edge} 0 35.2n 0 {35.2n+edge} {supply} 36.2n {supply} {36.2n+edge} 0)
++ {31.2n+edge} 0 {35.2n+idle} 0 {35.2n+idle+edge} {supply} {36.2n+idle} {supply} {36.2n+idle+edge} 0)
 VCKB15 CKB15_IN 0 PWL(0 {supply} 10.2n {supply} {10.2n+edge} 0 11.2n 0 {11.2n+edge} {supply} 20.2n
 + {supply} {20.2n+edge} 0 21.2n 0 {21.2n+edge} {supply} 30.2n {supply} {30.2n+edge} 0 31.2n 0
-+ {31.2n+edge} {supply} 35.2n {supply} {35.2n+edge} 0 36.2n 0 {36.2n+edge} {supply})
++ {31.2n+edge} {supply} {35.2n+idle} {supply} {35.2n+idle+edge} 0 {36.2n+idle} 0 {36.2n+idle+edge} {supply})
 VWEP WEP_IN 0 PWL(0 0 5.2n 0 {5.2n+edge} {supply} 6.2n {supply} {6.2n+edge} 0 10.2n 0 {10.2n+edge}
 + {supply} 11.2n {supply} {11.2n+edge} 0 25.2n 0 {25.2n+edge} {supply} 26.2n {supply} {26.2n+edge} 0
 + 30.2n 0 {30.2n+edge} {supply} 31.2n {supply} {31.2n+edge} 0)
@@ -46,8 +49,8 @@ VDIN DIN_IN 0 PWL(0 0 4n 0 {4n+edge} {supply} 6.4n {supply} {6.4n+edge} 0 29n 0 
 VSAE SAE_IN 0 PWL(0 0
 + {15.2n+tsae} 0 {15.2n+tsae+edge} {supply} 16.5n {supply} {16.5n+edge} 0
 + {20.2n+tsae} 0 {20.2n+tsae+edge} {supply} 21.5n {supply} {21.5n+edge} 0
-+ {35.2n+tsae} 0 {35.2n+tsae+edge} {supply} 36.5n {supply} {36.5n+edge} 0
-+ {40.2n+tsae} 0 {40.2n+tsae+edge} {supply} 41.5n {supply} {41.5n+edge} 0)
++ {35.2n+idle+tsae} 0 {35.2n+idle+tsae+edge} {supply} {36.5n+idle} {supply} {36.5n+idle+edge} 0
++ {40.2n+idle+tsae} 0 {40.2n+idle+tsae+edge} {supply} {41.5n+idle} {supply} {41.5n+idle+edge} 0)
 
 * kit drivers, CK and CKB sized like a row driver
 XBRST RST_IN VSS VSS VDD VDD RST_N sky130_fd_sc_hd__buf_2
@@ -78,10 +81,12 @@ CQ Q 0 20f
 .save v(BL) v(BLB) v(SAE) v(Q) v(CK0) v(CK15) v(XCOL.OUT) v(XCOL.OUTB)
 .save v(XCOL.xcell0.Q) v(XCOL.xcell15.Q)
 .csparam vdd={supply}
+.csparam t_end={47n+idle}
+.csparam t_last={39.9n+idle}
 
 .control
 set num_threads=1
-tran 5p 47n
+tran 5p $&t_end
 let errors = 0
 
 * reads in order: row 0 (1), row 15 (0), row 15 (1), row 0 (0)
@@ -93,8 +98,8 @@ let expect[3] = 0
 let cycle_end = vector(4)
 let cycle_end[0] = 19.9n
 let cycle_end[1] = 24.9n
-let cycle_end[2] = 39.9n
-let cycle_end[3] = 44.9n
+let cycle_end[2] = t_last
+let cycle_end[3] = t_last + 5n
 let k = 0
 while k < 4
   let n = k + 1
