@@ -75,6 +75,87 @@ found for the published cell.
      - -0.53 V
      - +0.08 V
 
+Set stacks against section inversion
+------------------------------------
+
+With single set devices, a strike that swung one core node turned its section's set device on at
+full drive and could leave the section inverted until the row's next access. Each set path is now
+a stack of two devices gated by the two core nodes of one value (28 transistors a cell). The
+single-cell bench ``benches/blocks/bitcell.sp`` writes the complement, then the bit, then reads
+it, with its write drivers waiting for the sections as the timing block makes them wait, and
+strikes each of the eight storage nodes in both states with 0.7 pC, 0.1 ns after the write's CK
+fall, 0.1 ns after the read's and one period after the read's (48 strikes a corner). After each
+strike it checks that the core kept its bit and that both sections end in the pattern of the
+stored bit. The tt run is ``ngspice -b benches/blocks/bitcell.sp`` from the repository root; the
+other two change the ``.lib`` section, ``.temp`` and the ``.param`` lines as the deck's header
+says.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - CK pulse, WEP wait
+     - bits lost
+     - strikes landed
+     - sections inverted
+     - worst core-node recovery
+   * - tt, 27 C, 1.8 V, 20 ns
+     - 1.7 ns, 0.58 ns
+     - 0 of 48
+     - 48
+     - 0
+     - 1.24 ns
+   * - ss, -40 C, 1.4 V, 100 ns
+     - 5.9 ns, 1.67 ns
+     - 0 of 48
+     - 48
+     - 0
+     - 2.23 ns
+   * - ff, 125 C, 1.98 V, 20 ns
+     - 1.78 ns, 0.45 ns
+     - 0 of 48
+     - 48
+     - 0
+     - 1.05 ns
+
+These are schematic runs of one cell with its own drivers. Section nodes took 2.1 to 3.0 ns to
+settle after their own strikes. A first run of the same deck without the WEP wait left the
+n-section inverted after the writes at ff, 125 C (14 of 48), because the core flipped before the
+old-high n-node had discharged; the macro's WEP waits for the replica sections, so only the
+bench was wrong there. The cell comparison record above was made with the 24-transistor cell and
+has not been rerun with the stacks yet.
+
+March over all 16 words
+-----------------------
+
+``make march`` runs the whole macro (schematic, with the stacked cell) through a write of all 16
+words with address-dependent data, a read of all, a write of the complements and a read of all
+(64 cycles, benches/march_pattern.tcl).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - wrong bits
+     - reads
+     - worst access
+     - run time
+   * - tt, 27 C, 1.8 V, fast mode, 20 ns
+     - 0
+     - 32
+     - 2.15 ns
+     - 38 min, 7.3 GB
+   * - ss, -40 C, 1.62 V, fast mode, 20 ns
+     - 0
+     - 32
+     - 3.30 ns
+     - 42 min, 7.3 GB
+   * - ss, -40 C, 1.4 V, low-voltage mode, 100 ns
+     - 0
+     - 32
+     - 7.87 ns
+     - 47 min, 7.3 GB
+
 CPU time of a macro cycle
 -------------------------
 

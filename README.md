@@ -32,11 +32,13 @@ scripts/ctrl_spice.tcl. Nothing is drawn yet, so every figure below comes from t
 
 ## The bit cell
 
-Each cell has 24 transistors: an interlocked four-node core (Q, QB, Q2, QB2) with four access
+Each cell has 28 transistors: an interlocked four-node core (Q, QB, Q2, QB2) with four access
 devices on the wordline CK, a p-only section that holds ones and an n-only section that holds
 zeros, and four state-redundant devices from the sections back onto Q and QB. The sections are
-set from the core after each access through set devices whose sources sit on CK and its
-complement CKB. The core alone survives a strike on any one node, so the sections only assist.
+set from the core after each access through set stacks whose sources sit on CK and its
+complement CKB. Each stack is gated by the two core nodes of one value, so a strike on one core
+node cannot open it and invert a section. The core alone survives a strike on any one node, so
+the sections only assist.
 See doc/design_review.rst for why the published 18-transistor arrangement was not used.
 
 ## Results
@@ -62,7 +64,7 @@ In the CI run the strike bench (fast mode, 1.62 V, schematic) lost no bit at tt 
 (Q, QB, QP and QNB in both states, 0.1 ns and one period after CK falls, CK and CKB of a row in
 hold struck during a write, a cell struck during a read of its column), with worst core
 recoveries of 1.46 ns and 1.27 ns. At ss, sf and fs, all at -40 C, it lost one bit (doc/failures/bit_lost_at_ss.rst),
-and its own onset check rejects every run, so both strike rows are open. The model rows, the logic bench and flow,
+and its own onset check rejects every run, so both strike rows are open. Those strike runs used the 24-transistor cell with single set devices; the set stacks that replaced them are recorded on one cell in doc/records.rst, and the strike benches have not been rerun with them in CI yet. The model rows, the logic bench and flow,
 the drawn column and the planted faults are not built yet. signoff/pending lists every open
 item with its reason, and doc/records.rst holds the runs made once outside CI.
 
