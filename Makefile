@@ -26,16 +26,13 @@ benches/macro_stim.sp: benches/macro_stim.tcl benches/macro_pattern.tcl benches/
 benches/seu_stim.sp: benches/seu_stim.tcl benches/seu_pattern.tcl benches/stimulus.tcl
 	tclsh benches/seu_stim.tcl benches/seu_stim.sp
 
-benches/seu_stim_full.sp: benches/seu_stim.tcl benches/seu_pattern_full.tcl benches/stimulus.tcl
-	tclsh benches/seu_stim.tcl benches/seu_stim_full.sp benches/seu_pattern_full.tcl
-
-stimulus: benches/macro_stim.sp benches/seu_stim.sp benches/seu_stim_full.sp
+stimulus: benches/macro_stim.sp benches/seu_stim.sp
 
 # everything generated, rebuilt from source; the committed copies must not change
 build:
 	rm -f build/ctrl/batstore_ctrl.v
 	$(MAKE) --no-print-directory -B ctrl stimulus
-	git diff --exit-code -- cells/batstore_ctrl.sp benches/macro_stim.sp benches/seu_stim.sp benches/seu_stim_full.sp
+	git diff --exit-code -- cells/batstore_ctrl.sp benches/macro_stim.sp benches/seu_stim.sp
 
 test: build
 	tclsh tests/run.tcl

@@ -13,7 +13,7 @@ Vddm VDD 0 {vdd}
 Vddi VDDI 0 {vdd}
 Vss VSS 0 0
 
-xdut CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 MODE RST_N Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS seu_slice
+xdut CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 MODE RST_N Q0 VDD VSS seu_slice
 
 * chip enable and mode, static
 VCEN_SRC cen_src 0 0
@@ -25,99 +25,8 @@ xbuf_mode mode_src VSS VSS VDDI VDDI MODE sky130_fd_sc_hd__buf_2
 VRST_SRC rst_src 0 PWL(0 0 {0.5*T} 0 {0.5*T+tr} {vdd})
 xbuf_rst rst_src VSS VSS VDDI VDDI RST_N sky130_fd_sc_hd__buf_2
 
-* outputs, each into a kit inverter and 20 fF of wire
+* column 0's output into a kit inverter and 20 fF of wire
 xload0 Q0 VSS VSS VDDI VDDI qb0 sky130_fd_sc_hd__inv_1
 CQ0 Q0 VSS 20f
-xload1 Q1 VSS VSS VDDI VDDI qb1 sky130_fd_sc_hd__inv_1
-CQ1 Q1 VSS 20f
-xload2 Q2 VSS VSS VDDI VDDI qb2 sky130_fd_sc_hd__inv_1
-CQ2 Q2 VSS 20f
-xload3 Q3 VSS VSS VDDI VDDI qb3 sky130_fd_sc_hd__inv_1
-CQ3 Q3 VSS 20f
-xload4 Q4 VSS VSS VDDI VDDI qb4 sky130_fd_sc_hd__inv_1
-CQ4 Q4 VSS 20f
-xload5 Q5 VSS VSS VDDI VDDI qb5 sky130_fd_sc_hd__inv_1
-CQ5 Q5 VSS 20f
-xload6 Q6 VSS VSS VDDI VDDI qb6 sky130_fd_sc_hd__inv_1
-CQ6 Q6 VSS 20f
-xload7 Q7 VSS VSS VDDI VDDI qb7 sky130_fd_sc_hd__inv_1
-CQ7 Q7 VSS 20f
-xload8 Q8 VSS VSS VDDI VDDI qb8 sky130_fd_sc_hd__inv_1
-CQ8 Q8 VSS 20f
-xload9 Q9 VSS VSS VDDI VDDI qb9 sky130_fd_sc_hd__inv_1
-CQ9 Q9 VSS 20f
-xload10 Q10 VSS VSS VDDI VDDI qb10 sky130_fd_sc_hd__inv_1
-CQ10 Q10 VSS 20f
-xload11 Q11 VSS VSS VDDI VDDI qb11 sky130_fd_sc_hd__inv_1
-CQ11 Q11 VSS 20f
-xload12 Q12 VSS VSS VDDI VDDI qb12 sky130_fd_sc_hd__inv_1
-CQ12 Q12 VSS 20f
-xload13 Q13 VSS VSS VDDI VDDI qb13 sky130_fd_sc_hd__inv_1
-CQ13 Q13 VSS 20f
-xload14 Q14 VSS VSS VDDI VDDI qb14 sky130_fd_sc_hd__inv_1
-CQ14 Q14 VSS 20f
-xload15 Q15 VSS VSS VDDI VDDI qb15 sky130_fd_sc_hd__inv_1
-CQ15 Q15 VSS 20f
-
-* Strike triggers
-* A fall trigger arms in its cycle's window, sets once it has seen CK above half supply, then
-* fires as CK falls through 10% of VDD. A rise trigger fires as CK rises through half supply.
-* The latches settle with a 10 ps constant, because 1 ps loops forced the solver into tiny
-* steps at every strike. A latch crosses half its swing 6.93 ps (10 ps times ln 2) after it
-* flips, so the lossless line, matched at both ends, is shorter by that much.
-.subckt seu_fall_trigger CK TRIG t_from=0 t_to=0 delay=100p
-Bseen seen_next 0 V = {(v(seen) > 0.5) || ((time > t_from) && (time < t_to) && (v(CK) > 0.5*vdd)) ? 1 : 0}
-Rseen seen_next seen 10k
-Cseen seen 0 1f
-Bfire fire_next 0 V = {(v(fire) > 0.5) || ((v(seen) > 0.5) && (v(CK) < 0.1*vdd)) ? 1 : 0}
-Rfire fire_next fire 10k
-Cfire fire 0 1f
-Esend send 0 fire 0 2
-Rsend send line 50
-Tdelay line 0 TRIG 0 Z0=50 TD={delay-6.93p}
-Rterm TRIG 0 50
-.ends seu_fall_trigger
-
-.subckt seu_rise_trigger CK TRIG t_from=0 t_to=0 delay=100p
-Bfire fire_next 0 V = {(v(fire) > 0.5) || ((time > t_from) && (time < t_to) && (v(CK) > 0.5*vdd)) ? 1 : 0}
-Rfire fire_next fire 10k
-Cfire fire 0 1f
-Esend send 0 fire 0 2
-Rsend send line 50
-Tdelay line 0 TRIG 0 Z0=50 TD={delay-6.93p}
-Rterm TRIG 0 50
-.ends seu_rise_trigger
 
 .option klu
-.csparam t_stop = {t_stop}
-.csparam max_step = {max_step}
-
-.control
-set num_threads=1
-save v(CLK) v(xdut.CK0) v(xdut.CK1) v(xdut.CK2) v(xdut.CK3) v(xdut.CKB0) v(xdut.CKB1) v(xdut.CKB2)
-+ v(xdut.CKB3) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10) v(Q11) v(Q12)
-+ v(Q13) v(Q14) v(Q15) v(strike0) v(strike1) v(strike2) v(xdut.xcol0.xcell0.Q)
-+ v(xdut.xcol0.xcell0.QB) v(xdut.xcol0.xcell0.Q2) v(xdut.xcol0.xcell0.QB2) v(xdut.xcol0.xcell0.QP)
-+ v(xdut.xcol0.xcell0.QPB) v(xdut.xcol0.xcell0.QN) v(xdut.xcol0.xcell0.QNB) v(xdut.xcol0.xcell1.Q)
-+ v(xdut.xcol0.xcell1.QB) v(xdut.xcol0.xcell1.Q2) v(xdut.xcol0.xcell1.QB2) v(xdut.xcol0.xcell1.QP)
-+ v(xdut.xcol0.xcell1.QPB) v(xdut.xcol0.xcell1.QN) v(xdut.xcol0.xcell1.QNB) v(xdut.xcol0.xcell2.Q)
-+ v(xdut.xcol0.xcell2.QB) v(xdut.xcol0.xcell2.Q2) v(xdut.xcol0.xcell2.QB2) v(xdut.xcol0.xcell2.QP)
-+ v(xdut.xcol0.xcell2.QPB) v(xdut.xcol0.xcell2.QN) v(xdut.xcol0.xcell2.QNB) v(xdut.xcol0.xcell3.Q)
-+ v(xdut.xcol0.xcell3.QB) v(xdut.xcol0.xcell3.Q2) v(xdut.xcol0.xcell3.QB2) v(xdut.xcol0.xcell3.QP)
-+ v(xdut.xcol0.xcell3.QPB) v(xdut.xcol0.xcell3.QN) v(xdut.xcol0.xcell3.QNB)
-tran 50p $&t_stop 0 $&max_step
-rusage all
-set wr_singlescale
-set wr_vecnames
-wrdata seu.dat v(CLK) v(xdut.CK0) v(xdut.CK1) v(xdut.CK2) v(xdut.CK3) v(xdut.CKB0) v(xdut.CKB1)
-+ v(xdut.CKB2) v(xdut.CKB3) v(Q0) v(Q1) v(Q2) v(Q3) v(Q4) v(Q5) v(Q6) v(Q7) v(Q8) v(Q9) v(Q10)
-+ v(Q11) v(Q12) v(Q13) v(Q14) v(Q15) v(strike0) v(strike1) v(strike2) v(xdut.xcol0.xcell0.Q)
-+ v(xdut.xcol0.xcell0.QB) v(xdut.xcol0.xcell0.Q2) v(xdut.xcol0.xcell0.QB2) v(xdut.xcol0.xcell0.QP)
-+ v(xdut.xcol0.xcell0.QPB) v(xdut.xcol0.xcell0.QN) v(xdut.xcol0.xcell0.QNB) v(xdut.xcol0.xcell1.Q)
-+ v(xdut.xcol0.xcell1.QB) v(xdut.xcol0.xcell1.Q2) v(xdut.xcol0.xcell1.QB2) v(xdut.xcol0.xcell1.QP)
-+ v(xdut.xcol0.xcell1.QPB) v(xdut.xcol0.xcell1.QN) v(xdut.xcol0.xcell1.QNB) v(xdut.xcol0.xcell2.Q)
-+ v(xdut.xcol0.xcell2.QB) v(xdut.xcol0.xcell2.Q2) v(xdut.xcol0.xcell2.QB2) v(xdut.xcol0.xcell2.QP)
-+ v(xdut.xcol0.xcell2.QPB) v(xdut.xcol0.xcell2.QN) v(xdut.xcol0.xcell2.QNB) v(xdut.xcol0.xcell3.Q)
-+ v(xdut.xcol0.xcell3.QB) v(xdut.xcol0.xcell3.Q2) v(xdut.xcol0.xcell3.QB2) v(xdut.xcol0.xcell3.QP)
-+ v(xdut.xcol0.xcell3.QPB) v(xdut.xcol0.xcell3.QN) v(xdut.xcol0.xcell3.QNB)
-.endc

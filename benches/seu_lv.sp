@@ -1,9 +1,7 @@
 batstore strikes, low-voltage mode at 10 MHz: 0.7 pC on Q, QB, QP and QNB in both states, CK, CKB and a read under a strike
 .param T = 100n
 .param mode_level = {vdd}
-* Keep the fast-mode step. With 400 ps, CK fell within one step and the first strike
-* started inside the next one, and the run stopped on a time step too small.
-.param max_step = 100p
+.param max_step = 2n
 .include $ROOT/benches/seu_stim.sp
 .include $ROOT/benches/seu_body.sp
 .end

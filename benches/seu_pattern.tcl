@@ -7,47 +7,70 @@ namespace eval seu {
     variable core_nodes {Q QB Q2 QB2}
     variable section_nodes {QP QPB QN QNB}
 
-    # Q, QB, QP and QNB struck in both stored states, with rows 0 and 1 holding a one and rows
-    # 2 and 3 a zero. The full pattern replaces this list outside CI. A strike is {row node when}:
-    #   after   0.1 ns after the struck row's CK falls through 10% of VDD
-    #   period  one period after that fall, as the next row's access ends
-    #   during  in the pulse of another row's access
-    # Every strike is read back before its row is struck or written again, so a row must be
-    # read once without a strike before CK, CKB or a neighbour's read strikes it.
+    # Rows 0 and 1 hold a one in column 0, rows 2 and 3 a zero. A strike is {row node when
+    # ?sequence?}, timed from the CK of the row that its cycle accesses:
+    #   after   0.1 ns after that CK falls through 10% of VDD
+    #   period  one period after that fall, as the next access ends
+    #   during  300 ps after that CK rises through half supply, inside the access
+    # Every binding strike hits a cell written since its last strike, and is read back before
+    # the row is struck or written again. Section nodes are struck one period after the write
+    # only, because 0.1 ns after CK falls both nodes of a section still sit at the access level.
+    # The strikes marked sequence hit one cell four times between its write and its read.
     variable cycles {
         {W 0 P {{0 Q after}}}
-        {W 1 P {{1 QNB after}}}
+        {W 2 N {{2 Q after}}}
+        {W 1 P {{1 QB after}}}
+        {W 3 N {{3 QB after}}}
         {R 0 P}
-        {W 2 N {{2 QB after} {0 CK during}}}
-        {R 1 P}
-        {W 3 N {{3 QP after} {1 CKB during}}}
-        {R 0 P {{0 QP after}}}
-        {R 1 P {{1 QB after}}}
-        {R 2 N {{2 QNB after}}}
-        {R 3 N {{3 Q after}}}
-        {R 0 P {{0 Q period}}}
-        {R 1 P {{1 QNB period}}}
-        {R 2 N {{2 QB period}}}
-        {R 3 N {{3 QP period}}}
-        {R 0 P {{0 QP period}}}
-        {R 1 P {{1 QB period}}}
-        {R 2 N {{2 QNB period}}}
-        {R 3 N {{3 Q period}}}
-        {R 0 P}
-        {R 1 P}
         {R 2 N}
+        {R 1 P}
         {R 3 N}
-        {R 0 P {{2 Q during}}}
+        {W 0 P}
+        {W 2 N}
+        {R 0 P {{0 Q after}}}
+        {R 2 N {{2 Q after}}}
+        {W 1 P}
+        {W 3 N}
+        {R 1 P {{1 QB after}}}
+        {R 3 N {{3 QB after}}}
+        {R 0 P}
         {R 2 N}
+        {R 1 P}
+        {R 3 N}
+        {W 0 P {{0 Q period}}}
+        {W 2 N {{2 Q period}}}
+        {W 1 P {{1 QB period}}}
+        {W 3 N {{3 QB period}}}
+        {R 0 P}
+        {R 2 N}
+        {R 1 P}
+        {R 3 N}
+        {W 0 P {{0 QP period}}}
+        {W 2 N {{2 QP period}}}
+        {W 1 P {{1 QNB period}}}
+        {W 3 N {{3 QNB period}}}
+        {R 0 P}
+        {R 2 N}
+        {R 1 P}
+        {R 3 N}
+        {W 0 P}
+        {W 2 N {{0 CK during}}}
+        {W 1 P {{2 CKB during}}}
+        {R 0 P}
+        {R 2 N}
+        {R 0 P {{1 Q during}}}
+        {R 1 P}
+        {W 3 N {{3 Q after sequence}}}
+        {R 0 P {{3 QP after sequence}}}
+        {R 1 P {{3 QB after sequence}}}
+        {R 2 N {{3 QNB after sequence}}}
+        {R 3 N}
     }
 
     # A strike during an access starts this long after the accessed row's CK rises through
     # half supply, so that it peaks early in the pulse while the bitlines are still moving.
-    variable during_delay 300p
-    variable during_delay_s 300e-12
-
-    # the body saves this many strike current lanes
-    variable lane_count 3
+    variable during_delay 300e-12
+    variable after_delay 100e-12
 
     proc value {symbol} {
         variable word
@@ -72,13 +95,14 @@ namespace eval seu {
         return [expr {([count] + 1) * $period}]
     }
 
-    # Every strike as {cycle row node when direction level}, in pattern order, where level is
-    # the bit that column 0 of the struck row holds. A struck row must be read back, by a read
-    # with no cell of the column struck during it, before it is struck or written again.
+    # Every strike as {cycle row node when direction level group}, in pattern order, where
+    # level is the bit that column 0 of the struck row holds and group is case or sequence.
+    # The rules of the pattern are checked here, so a wrong edit fails the generator and post.
     proc strikes {{pattern {}}} {
         variable cycles
         if {$pattern eq ""} { set pattern $cycles }
         set stored [dict create]
+        set fresh [dict create]
         set pending [dict create]
         set result {}
         set k 0
@@ -90,19 +114,36 @@ namespace eval seu {
                 if {$when eq "during" && $node ni {CK CKB}} { set disturbed 1 }
             }
             if {[dict exists $pending $row]} {
-                set since [dict get $pending $row]
+                lassign [dict get $pending $row] since group
                 if {$op eq "W"} { error "row $row is written at cycle $k before its strike at cycle $since is read back" }
                 if {$since >= $k} { error "row $row is accessed at cycle $k as its strike lands" }
                 if {!$disturbed} { dict unset pending $row }
             }
-            if {$op eq "W"} { dict set stored $row [expr {[value $data] & 1}] }
+            if {$op eq "W"} {
+                dict set stored $row [expr {[value $data] & 1}]
+                dict set fresh $row 1
+            }
             foreach hit $hits {
-                lassign $hit struck node when
+                lassign $hit struck node when group
+                if {$group eq ""} { set group case }
+                if {$group ni {case sequence}} { error "unknown strike group '$group'" }
+                if {$when ni {after period during}} { error "unknown strike time '$when'" }
                 if {![dict exists $stored $struck]} { error "row $struck is struck before it is written" }
-                if {[dict exists $pending $struck]} { error "row $struck is struck again at cycle $k before it is read back" }
+                if {$when ne "during" && $struck != $row && $group ne "sequence"} {
+                    error "row $struck is struck at cycle $k from the access of row $row"
+                }
+                if {[dict exists $pending $struck]} {
+                    lassign [dict get $pending $struck] since earlier
+                    if {$group ne "sequence" || $earlier ne "sequence"} {
+                        error "row $struck is struck again at cycle $k before it is read back"
+                    }
+                } elseif {![dict get $fresh $struck]} {
+                    error "row $struck is struck at cycle $k without a write since its last strike"
+                }
+                dict set fresh $struck 0
                 set level [dict get $stored $struck]
-                set strike [list $k $struck $node $when [direction $node $level] $level]
-                dict set pending $struck [landing $strike]
+                set strike [list $k $struck $node $when [direction $node $level] $level $group]
+                dict set pending $struck [list [landing $strike] $group]
                 lappend result $strike
             }
             incr k
@@ -115,20 +156,6 @@ namespace eval seu {
     proc landing {strike} {
         lassign $strike k row node when
         return [expr {$when eq "period" ? $k + 1 : $k}]
-    }
-
-    # lane of every strike, in pattern order; strikes landing in the same cycle share no lane
-    proc lanes {{pattern {}}} {
-        set last {}
-        set result {}
-        foreach strike [strikes $pattern] {
-            set at [landing $strike]
-            set lane 0
-            while {$lane < [llength $last] && [lindex $last $lane] >= $at} { incr lane }
-            if {$lane == [llength $last]} { lappend last $at } else { lset last $lane $at }
-            lappend result $lane
-        }
-        return $result
     }
 
     # Core nodes are struck at their reverse-biased drain. The p-section has only p drains
@@ -151,6 +178,17 @@ namespace eval seu {
             Q - Q2 - QPB - QNB { return $level }
             QB - QB2 - QP - QN { return [expr {!$level}] }
             default { error "unknown node '$node'" }
+        }
+    }
+
+    # the other node of a section
+    proc partner {node} {
+        switch -- $node {
+            QP { return QPB }
+            QPB { return QP }
+            QN { return QNB }
+            QNB { return QN }
+            default { error "node '$node' has no section partner" }
         }
     }
 }

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Figures of a strike run from its waveform file: bits_lost, read_errors, recovery_ns, ck_bump_v
+# Figures of a strike run from its waveform file: bits_lost, sequence_lost, read_errors, recovery_ns, ck_bump_v
 # Usage: tclsh benches/seu_post.tcl [-pattern PATTERN.tcl] PERIOD_NS [FILE], with the supply in SIGNOFF_VDD
 # (FILE defaults to seu.dat in SIGNOFF_DIR, PATTERN to the CI pattern)
 
@@ -19,29 +19,16 @@ proc node_column {row node} {
     }
 }
 
-# Start level that a struck node must show, as {low high} bounds in units of VDD.
-# Core nodes and CK lines sit within 10% of their rail. Just after an access both p-nodes are
-# still high and both n-nodes low; in hold the latch keeps the high p-node and the low n-node
-# at the rail, while the set device leaves the other node about a threshold short of it, so
-# that node is only required on its own side of half supply.
-proc expected_level {node high when} {
+# Whether a struck node starts in its state. A core node, CK and CKB sit within 10% of their
+# rail. A section node in hold stops about a threshold short of its rail, so it is judged
+# against the other node of its section: at least 0.3 V on its own side of it.
+proc starts_in_state {node high value partner vdd} {
     variable ::seu::core_nodes
-    if {[lsearch -exact $::seu::core_nodes $node] >= 0} {
-        return [expr {$high ? {0.9 1e9} : {-1e9 0.1}}]
+    if {[lsearch -exact $::seu::core_nodes $node] >= 0 || $node in {CK CKB}} {
+        return [expr {$high ? $value >= 0.9 * $vdd : $value <= 0.1 * $vdd}]
     }
-    switch -- $node {
-        CK { return {-1e9 0.1} }
-        CKB { return {0.9 1e9} }
-        QP - QPB {
-            if {$when eq "after"} { return {0.5 1e9} }
-            return [expr {$high ? {0.9 1e9} : {-1e9 0.5}}]
-        }
-        QN - QNB {
-            if {$when eq "after"} { return {-1e9 0.5} }
-            return [expr {$high ? {0.5 1e9} : {-1e9 0.1}}]
-        }
-    }
-    error "unknown node '$node'"
+    if {$partner eq ""} { error "no partner level for section node $node" }
+    return [expr {$high ? $value - $partner >= 0.3 : $partner - $value >= 0.3}]
 }
 
 # CK rise (half supply) and fall (10%) of the row accessed at edge k
@@ -79,11 +66,6 @@ proc measure {waves period vdd cycles} {
     set problems {}
     set threshold 20e-6
     set charge_target 0.70e-12
-    set lanes {}
-    for {set lane 0} {$lane < $::seu::lane_count} {incr lane} {
-        set outgoing [column $waves strike$lane]
-        lappend lanes [list $outgoing [lmap i $outgoing {expr {-$i}}]]
-    }
 
     # accesses
     set windows {}
@@ -103,20 +85,24 @@ proc measure {waves period vdd cycles} {
     set landed 0
     set worst_skew 0.0
     set recovery 0.0
+    set core_recovery 0.0
     set bump 0.0
     set strikes [seu::strikes $cycles]
-    foreach strike $strikes lane [seu::lanes $cycles] {
-        lassign $strike k row node when direction level
+    set index -1
+    foreach strike $strikes {
+        incr index
+        lassign $strike k row node when direction level group
         lassign [lindex $windows $k] rise fall
         set name "strike on row $row $node ($when, edge $k)"
         switch -- $when {
-            after { set expected [expr {$fall + 100e-12}] }
+            after { set expected [expr {$fall + $::seu::after_delay}] }
             period { set expected [expr {$fall + $period}] }
-            during { set expected [expr {$rise + $::seu::during_delay_s}] }
+            during { set expected [expr {$rise + $::seu::during_delay}] }
         }
         set from [expr {$expected - 1e-9}]
         set to [expr {$expected + 1e-9}]
-        lassign [lindex $lanes $lane] outgoing incoming
+        set outgoing [column $waves i_vhit$index]
+        set incoming [lmap i $outgoing {expr {-$i}}]
         if {$direction eq "out"} {
             set magnitude $outgoing
             set reverse $incoming
@@ -134,7 +120,7 @@ proc measure {waves period vdd cycles} {
             continue
         }
 
-        # start against the struck row's CK fall, or the accessed row's CK rise
+        # The current crosses 20 uA about 0.3 ps after its step, so the crossing is the onset.
         set skew [expr {abs($start - $expected)}]
         set worst_skew [expr {max($worst_skew, $skew)}]
         if {$skew > 10e-12} {
@@ -149,16 +135,21 @@ proc measure {waves period vdd cycles} {
             lappend problems [format "%s: %.3f pC delivered" $name [expr {$charge * 1e12}]]
         }
 
-        # start level
+        # start level, just before the current begins
         set values [column $waves [node_column $row $node]]
+        set before [expr {max([lindex $times 0], $start - 1e-12)}]
         set high [expr {$node in {CK CKB} ? $node eq "CKB" : [seu::node_high $node $level]}]
-        lassign [expected_level $node $high $when] low_bound high_bound
-        set at_start [expr {[sample $times $values $start] / $vdd}]
-        if {$at_start < $low_bound || $at_start > $high_bound} {
-            lappend problems [format "%s: starts at %.3f V" $name [expr {$at_start * $vdd}]]
+        set at_start [sample $times $values $before]
+        set partner {}
+        if {$node in $::seu::section_nodes} {
+            set partner [sample $times [column $waves [node_column $row [seu::partner $node]]] $before]
+        }
+        if {![starts_in_state $node $high $at_start $partner $vdd]} {
+            set against [expr {$partner eq "" ? "" : [format " against %.3f V" $partner]}]
+            lappend problems [format "%s: starts at %.3f V%s" $name $at_start $against]
         }
 
-        # word and bit lines, worst excursion from the rail
+        # word lines: worst excursion from the rail
         set end [expr {min($start + 1e-9, [lindex $times end])}]
         if {$node eq "CK"} {
             set bump [expr {max($bump, [extreme $times $values max $start $end])}]
@@ -171,7 +162,7 @@ proc measure {waves period vdd cycles} {
             continue
         }
 
-        # landing
+        # landing: driven at least 0.3 V beyond a rail
         if {$direction eq "in"} {
             set peak [extreme $times $values max $start $end]
             set hit [expr {$peak > $vdd + 0.3}]
@@ -185,9 +176,11 @@ proc measure {waves period vdd cycles} {
             lappend problems [format "%s: reaches only %.3f V" $name $peak]
         }
 
-        # recovery of core nodes, until the row's next access or one period
-        if {[lsearch -exact $::seu::core_nodes $node] < 0} continue
-        set hold [expr {$high ? $vdd : 0.0}]
+        # Recovery to within 10% of VDD of the hold level: the rail for a core node, the level
+        # before the strike for a section node. The window ends at the row's next access or
+        # one period after the strike, whichever comes first.
+        set core [expr {[lsearch -exact $::seu::core_nodes $node] >= 0}]
+        set hold [expr {$core ? ($high ? $vdd : 0.0) : $at_start}]
         set limit [expr {$start + $period}]
         for {set next [expr {$k + 1}]} {$next < [llength $cycles]} {incr next} {
             if {[lindex $cycles $next 1] == $row} {
@@ -199,24 +192,28 @@ proc measure {waves period vdd cycles} {
         set back [settle $times $values $hold [expr {0.1 * $vdd}] $start $limit]
         if {$back eq ""} {
             set back $limit
-            lappend problems "$name: node not back within 10% of its hold level"
+            lappend problems "$name: node not back within 10% of VDD of its hold level"
         }
         set recovery [expr {max($recovery, $back - $start)}]
+        if {$core} { set core_recovery [expr {max($core_recovery, $back - $start)}] }
     }
 
-    # Read back through the pins, sampled just before the next edge. A read during which a cell
-    # of column 0 is struck counts apart, and a wrong bit of a word counts once until it is written.
-    # A period strike lands as the next access ends, after its sensing, so it disturbs no read.
+    # Read back through column 0's output pin, sampled just before the next edge. A read during
+    # which a cell of column 0 is struck counts apart, a read after a sequence of strikes counts
+    # apart too, and a wrong bit counts once until its word is written again.
     set disturbing {}
+    set landings {}
     foreach strike $strikes {
-        lassign $strike k row node when
+        lassign $strike k row node when direction level group
         if {$when eq "during" && $node ni {CK CKB}} { lappend disturbing $k }
+        lappend landings [list [seu::landing $strike] $row $group]
     }
-    set outputs {}
-    for {set bit 0} {$bit < 16} {incr bit} { lappend outputs [column $waves q$bit] }
+    set output [column $waves q0]
     set stored [dict create]
+    set struck [dict create]
     set lost [dict create]
     set bits_lost 0
+    set sequence_lost 0
     set read_errors 0
     set reads 0
     set disturbed_reads 0
@@ -225,30 +222,37 @@ proc measure {waves period vdd cycles} {
         lassign $cycle op row data
         if {$op eq "W"} {
             dict set stored $row [seu::value $data]
-            foreach key [dict keys $lost "$row,*"] { dict unset lost $key }
-            incr k
-            continue
-        }
-        if {![dict exists $stored $row]} { error "row $row is read before it is written" }
-        set want [dict get $stored $row]
-        set disturbed [expr {$k in $disturbing}]
-        set check [expr {[seu::edge [expr {$k + 1}] $period] - 0.05 * $period}]
-        for {set bit 0} {$bit < 16} {incr bit} {
-            set got [expr {[sample $times [lindex $outputs $bit] $check] > 0.5 * $vdd}]
-            if {$got == (($want >> $bit) & 1)} continue
-            if {$disturbed} {
-                incr read_errors
-            } elseif {![dict exists $lost "$row,$bit"]} {
-                dict set lost "$row,$bit" 1
-                incr bits_lost
+            dict unset struck $row
+            dict unset lost $row
+        } else {
+            if {![dict exists $stored $row]} { error "row $row is read before it is written" }
+            set want [dict get $stored $row]
+            set disturbed [expr {$k in $disturbing}]
+            set sequence [expr {[dict exists $struck $row] && [dict get $struck $row] eq "sequence"}]
+            set check [expr {[seu::edge [expr {$k + 1}] $period] - 0.05 * $period}]
+            set got [expr {[sample $times $output $check] > 0.5 * $vdd}]
+            if {$got != ($want & 1)} {
+                if {$disturbed} {
+                    incr read_errors
+                } elseif {![dict exists $lost $row]} {
+                    dict set lost $row 1
+                    if {$sequence} { incr sequence_lost } else { incr bits_lost }
+                }
             }
+            if {$disturbed} { incr disturbed_reads } else { incr reads }
+            if {!$disturbed} { dict unset struck $row }
         }
-        if {$disturbed} { incr disturbed_reads } else { incr reads }
+
+        # strikes that land in this cycle mark their row until it is read back or written
+        foreach landing $landings {
+            lassign $landing at struck_row group
+            if {$at == $k} { dict set struck $struck_row $group }
+        }
         incr k
     }
-    return [dict create bits_lost $bits_lost read_errors $read_errors recovery $recovery \
-        cases [llength $strikes] landed $landed skew $worst_skew reads $reads disturbed $disturbed_reads \
-        ck_bump $bump problems $problems]
+    return [dict create bits_lost $bits_lost sequence_lost $sequence_lost read_errors $read_errors \
+        recovery $recovery core_recovery $core_recovery cases [llength $strikes] landed $landed \
+        skew $worst_skew reads $reads disturbed $disturbed_reads ck_bump $bump problems $problems]
 }
 
 if {[info script] eq $argv0} {
@@ -265,9 +269,11 @@ if {[info script] eq $argv0} {
     puts "reads_checked = [dict get $result reads]"
     puts [format "strike_skew_ps = %.2f" [expr {[dict get $result skew] * 1e12}]]
     puts "bits_lost = [dict get $result bits_lost]"
+    puts "sequence_lost = [dict get $result sequence_lost]"
     puts "read_errors = [dict get $result read_errors]"
     puts [format "ck_bump_v = %.4f" [dict get $result ck_bump]]
     puts [format "recovery_ns = %.4f" [expr {[dict get $result recovery] * 1e9}]]
+    puts [format "core_recovery_ns = %.4f" [expr {[dict get $result core_recovery] * 1e9}]]
     set problems [dict get $result problems]
     foreach problem $problems { puts stderr "seu_post: $problem" }
     if {[llength $problems] > 0} { fail "[llength $problems] checks failed" }

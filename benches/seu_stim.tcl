@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Writes a strike pattern as kit-buffered inputs and timed strikes: tclsh benches/seu_stim.tcl OUT.sp [PATTERN.tcl]
+# Writes a strike pattern as kit-buffered inputs, strikes and their schedule: tclsh benches/seu_stim.tcl OUT.sp [PATTERN.tcl]
 
 if {[llength $argv] < 1 || [llength $argv] > 2} {
     puts stderr "usage: seu_stim.tcl OUT.sp \[PATTERN.tcl\]"
@@ -17,17 +17,39 @@ proc struck_node {row node} {
     }
 }
 
-# trigger of a strike: the CK line it watches, its kind, its delay and the armed window
-proc trigger {index k row when} {
-    set accessed [lindex $seu::cycles $k 1]
-    set from "{[seu::edge $k 1]*T}"
-    set to "{[seu::edge [expr {$k + 1}] 1]*T}"
-    switch -- $when {
-        after { return "xtrig$index xdut.CK$row trig$index seu_fall_trigger t_from=$from t_to=$to delay=100p" }
-        period { return "xtrig$index xdut.CK$row trig$index seu_fall_trigger t_from=$from t_to=$to delay={T}" }
-        during { return "xtrig$index xdut.CK$accessed trig$index seu_rise_trigger t_from=$from t_to=$to delay=$seu::during_delay" }
-        default { error "unknown strike time '$when'" }
+# First access of each row by each operation, which the strike-free prefix pass measures.
+# Every strike is then placed from its own clock edge by the delay that its row and operation
+# showed there, so the prefix must hold a write and a read of every row that a strike refers to.
+proc first_accesses {} {
+    set first [dict create]
+    set k 0
+    foreach cycle $seu::cycles {
+        lassign $cycle op row
+        if {![dict exists $first $op$row]} { dict set first $op$row $k }
+        incr k
     }
+    return $first
+}
+
+proc schedule {index k when first} {
+    lassign [lindex $seu::cycles $k] op row
+    if {![dict exists $first $op$row]} { error "no $op access of row $row to time strike $index from" }
+    set edge [expr {$k + 1}]
+    switch -- $when {
+        after { return "let start = $edge*period + fall_$op$row + $seu::after_delay" }
+        period { return "let start = $edge*period + fall_$op$row + period" }
+        during { return "let start = $edge*period + rise_$op$row + $seu::during_delay" }
+    }
+}
+
+# ngspice continuation lines of at most eight words
+proc wrapped {first words} {
+    set lines {}
+    for {set i 0} {$i < [llength $words]} {incr i 8} {
+        set chunk [join [lrange $words $i [expr {$i + 7}]] { }]
+        lappend lines [expr {$i == 0 ? "$first $chunk" : "+ $chunk"}]
+    }
+    return $lines
 }
 
 set text {}
@@ -38,33 +60,76 @@ lappend text ""
 set n [seu::count]
 lappend text {*}[stimulus::inputs $seu::cycles seu::value]
 
-# strikes, each through a 0 V source so that the run records its current
+# Each trigger sits past the end of the run until the schedule moves it, and each strike goes
+# through a 0 V source so that the run records its current (positive out of the struck node).
 lappend text "* strikes"
-set lanes {}
 set index 0
-foreach strike [seu::strikes] lane [seu::lanes] {
+set rows {}
+foreach strike [seu::strikes] {
     lassign $strike k row node when direction
-    lappend text [trigger $index $k $row $when]
+    lappend text "Vtrig$index trig$index 0 PULSE(0 1 1 1p 1p 1 2)"
     lappend text "Vhit$index [struck_node $row $node] hit$index 0"
     lappend text "xhit$index hit$index trig$index strike_$direction"
-    dict lappend lanes $lane +i(Vhit$index)
+    if {$row ni $rows} { lappend rows $row }
     incr index
 }
 lappend text ""
 
-# Strikes that can overlap in time go to different lanes, so that each current stays apart.
-lappend text "* strike currents by lane, positive out of the struck node"
-if {[dict size $lanes] > $seu::lane_count} { error "the pattern needs [dict size $lanes] strike lanes" }
-for {set lane 0} {$lane < $seu::lane_count} {incr lane} {
-    lappend text "Bstrike$lane strike$lane 0 V = 0"
-    set terms [expr {[dict exists $lanes $lane] ? [dict get $lanes $lane] : {}}]
-    for {set i 0} {$i < [llength $terms]} {incr i 8} {
-        lappend text "+ [join [lrange $terms $i [expr {$i + 7}]] { }]"
+# saved nodes: column 0's output, the accessed rows' word lines, the strike currents and every storage node
+# of the struck cells
+set saved {v(CLK)}
+foreach row [lsort -integer [lsort -unique [concat $rows [lmap c $seu::cycles {lindex $c 1}]]]] {
+    lappend saved "v(xdut.CK$row)" "v(xdut.CKB$row)"
+}
+lappend saved "v(Q0)"
+for {set index 0} {$index < [llength [seu::strikes]]} {incr index} { lappend saved "i(Vhit$index)" }
+foreach row [lsort -integer $rows] {
+    foreach node [concat $seu::core_nodes $seu::section_nodes] {
+        lappend saved "v(xdut.xcol0.xcell$row.$node)"
     }
 }
-lappend text ""
 
 lappend text ".param t_stop = {[seu::stop 1]*T}"
+lappend text ".csparam t_stop = {t_stop}"
+lappend text ".csparam max_step = {max_step}"
+lappend text ".csparam period = {T}"
+lappend text ".csparam supply = {vdd}"
+lappend text ""
+
+# A strike-free pass over the first cycles finds each row's CK delays from its clock edge. The
+# struck pass then runs with each strike's step on a breakpoint at its scheduled time, so the
+# solver can take long steps in idle time and still start every strike where the schedule puts it.
+set first [first_accesses]
+set prefix [expr {[tcl::mathfunc::max {*}[dict values $first]] + 2}]
+lappend text ".control"
+lappend text "set num_threads=1"
+lappend text {*}[wrapped save $saved]
+lappend text "let stop_prefix = $prefix*period"
+lappend text "tran 50p \$&stop_prefix 0 \$&max_step"
+lappend text "let low = 0.1*supply"
+lappend text "let half = 0.5*supply"
+dict for {access k} $first {
+    set row [string range $access 1 end]
+    lappend text "let from = [expr {$k + 1}]*period"
+    lappend text "let to = from + period"
+    lappend text "meas tran fall_at_$access when v(xdut.ck$row)=\$&low fall=1 from=\$&from to=\$&to"
+    lappend text "meas tran rise_at_$access when v(xdut.ck$row)=\$&half rise=1 from=\$&from to=\$&to"
+    lappend text "let fall_$access = fall_at_$access - from"
+    lappend text "let rise_$access = rise_at_$access - from"
+}
+set index 0
+foreach strike [seu::strikes] {
+    lassign $strike k row node when
+    lappend text [schedule $index $k $when $first]
+    lappend text "alter @vtrig$index\[pulse\] = \[ 0 1 \$&start 1p 1p 1 2 \]"
+    incr index
+}
+lappend text "tran 50p \$&t_stop 0 \$&max_step"
+lappend text "rusage all"
+lappend text "set wr_singlescale"
+lappend text "set wr_vecnames"
+lappend text {*}[wrapped "wrdata seu.dat" $saved]
+lappend text ".endc"
 
 set handle [open $out.tmp w]
 puts $handle [join $text "\n"]

@@ -22,12 +22,14 @@ its test in tests/.
        words 0 and 15 again; 20 ns and 100 ns periods
      - errors, access_ns, idd_ma
    * - seu_fast, seu_lv
-     - slice: rows 0 to 3 in all columns, all of column 0, every column's periphery
-     - strikes Q, QB, QP and QNB of column 0 cells in both states, 0.1 ns after the row's CK
-       falls below 10% of VDD (after writes and after reads) and one period later, strikes CK and
-       CKB of a row in hold during a write of opposite data, and a cell during a read of another
-       row; each strike is timed from its row's own CK by a bench-side trigger and a delay line
-     - bits_lost, read_errors, recovery_ns
+     - slice: column 0 in full with the decoder, timing and control; the other 15 columns as the
+       device loads that they put on every CK and CKB line and on PRE_N, WEP, SAE and the reset
+     - writes each struck cell before its strike and reads it back after: Q and QB of rows
+       holding either value 0.1 ns after a write, 0.1 ns after a read and one period after a
+       write, QP and QNB one period after a write; CK and CKB of a row in hold during a write of
+       opposite data; a high Q of another row during a read that keeps its bitline high; and four
+       strikes on one cell between its write and its read (sequence_lost, a row of our own)
+     - bits_lost, sequence_lost, read_errors, recovery_ns
    * - mismatch_lv
      - slice: column 0 in full, rows 0 and 15 of the other columns
      - writes and reads both values in rows 0 and 15 with 30 ns cycles in low-voltage mode
@@ -37,9 +39,17 @@ its test in tests/.
      - writes several words, stops the clock and averages the supply current
      - istb_ua
 
-What the benches leave out: the slices replace the cells of rows they never access by their
-lumped CK, CKB and bitline loads. The strike benches in CI cover the specification's four
-binding nodes; Q2, QB2, QPB and QN are struck only by the full pattern, which runs outside CI.
+Strikes are scheduled by the deck. A strike-free pass over the first nine cycles measures each
+row's CK delays from its clock edge for a write and for a read, and the struck pass then starts
+each strike from a PULSE step that sits on a solver breakpoint. The post checks every onset
+against the struck pass's own CK edges within 10 ps. Section nodes are struck one period after
+the write only, because 0.1 ns after CK falls both nodes of a section still sit at their access
+level, so neither is yet 0.3 V beyond its partner.
+
+What the benches leave out: the slices replace cells and periphery that the bench never reads by
+lumped device loads (gates and diffusions of the same sizes), so only column 0's output is read
+in the strike benches. The strike benches in CI cover the specification's four binding nodes;
+Q2, QB2, QPB and QN are struck only by the single-cell bench outside CI.
 mismatch_lv takes the sense amplifier's offset as the threshold difference of column 0's input
 pair as the first read's SAE rises. That is the first-order offset of a latch with a large
 input pair; the latch devices' own mismatch is left out.

@@ -24,19 +24,29 @@ set vdd 1.8
 set period 20e-9
 
 # A short pattern: core strikes after a write, after a read and one period on, a section
-# strike during a read of the same column, CK and CKB strikes during other accesses, each
-# struck word read back.
+# strike one period on, CK and CKB strikes during writes of other rows, a strike during a read
+# of another row, and a sequence of two strikes on one cell, each struck row read back.
 set cycles {
-    {W 0 P}
-    {W 1 N {{1 QB after}}}
-    {R 1 N {{1 Q after}}}
-    {R 0 P {{0 Q2 period}}}
+    {W 2 N}
+    {W 0 P {{0 Q after}}}
+    {W 1 N {{1 QB period} {2 CK during}}}
+    {R 0 P}
     {R 1 N}
+    {R 2 N}
+    {W 2 N}
+    {W 0 P {{2 CKB during}}}
+    {R 2 N}
+    {W 1 N}
+    {R 1 N {{1 Q after}}}
+    {R 1 N}
+    {W 2 N {{2 QP period}}}
     {R 0 P}
-    {R 1 N {{0 QP during}}}
-    {R 0 P}
-    {W 0 P {{1 CK during}}}
-    {R 1 N {{0 CKB during}}}
+    {R 2 N}
+    {W 1 N}
+    {R 0 P {{1 QB during}}}
+    {R 1 N}
+    {W 0 P {{0 Q after sequence}}}
+    {R 1 N {{0 QNB after sequence}}}
     {R 0 P}
 }
 
@@ -58,7 +68,8 @@ proc pulse {x amplitude} {
     return [expr {$amplitude * (exp(-$x / 145e-12) - exp(-$x / 45e-12))}]
 }
 
-# Node swing of a strike: to its peak in 0.1 ns, held 0.2 ns, then a linear ramp back to hold
+# Node swing of a strike: to its peak in 0.1 ns, held 0.2 ns, then a linear ramp back to hold;
+# a start offset shifts the node from 5 ns before the strike to its peak
 proc swing {x hold peak ramp} {
     if {$x < 0 || $x > 0.3e-9 + $ramp} { return $hold }
     if {$x < 0.1e-9} { return [expr {$hold + ($peak - $hold) * $x / 0.1e-9}] }
@@ -68,15 +79,15 @@ proc swing {x hold peak ramp} {
 
 # Writes a waveform file for the pattern. Options per strike index: ramp, delay, sign,
 # depth (V beyond the rail, or the bump of a CK or CKB line), amplitude, start (start level
-# offset); reference 50 puts every strike on the half-supply CK fall; flips lists
-# {cycle bit} wrong at the pins.
+# offset), partner (offset of a section node's partner); reference 50 puts every strike on
+# the half-supply CK fall; flips lists {cycle bit} wrong at the pins (column 0 is bit 0).
 proc synthesize {path options} {
     global vdd period cycles
     set strikes [seu::strikes $cycles]
     set stop [expr {([llength $cycles] + 1) * $period}]
 
     # CK edges by row, strike starts
-    set edges [dict create 0 {} 1 {}]
+    set edges [dict create 0 {} 1 {} 2 {}]
     set k 0
     foreach cycle $cycles {
         dict lappend edges [lindex $cycle 1] [seu::edge $k $period]
@@ -91,7 +102,7 @@ proc synthesize {path options} {
         switch -- $when {
             after { set t0 [expr {$edge + $reference + 100e-12}] }
             period { set t0 [expr {$edge + $reference + $period}] }
-            during { set t0 [expr {$edge + 1.05e-9 + $seu::during_delay_s}] }
+            during { set t0 [expr {$edge + 1.05e-9 + $seu::during_delay}] }
         }
         if {[dict exists $options delay $index]} { set t0 [expr {$t0 + [dict get $options delay $index]}] }
         lappend starts $t0
@@ -101,7 +112,7 @@ proc synthesize {path options} {
     # time points: 50 ps everywhere, 10 ps on the CK ramps, 2 ps through each strike
     set points {}
     for {set t 0.0} {$t <= $stop} {set t [expr {$t + 50e-12}]} { lappend points $t }
-    foreach row {0 1} {
+    foreach row [dict keys $edges] {
         foreach edge [dict get $edges $row] {
             foreach offset {1.0e-9 3.0e-9} {
                 for {set x 0} {$x <= 100e-12} {set x [expr {$x + 10e-12}]} { lappend points [expr {$edge + $offset + $x}] }
@@ -136,6 +147,7 @@ proc synthesize {path options} {
 
     # struck storage nodes, and the CK or CKB line of a struck row
     set nodes {}
+    set partners {}
     set bumps {}
     set index 0
     foreach strike $strikes t0 $starts {
@@ -147,23 +159,28 @@ proc synthesize {path options} {
         } else {
             set high [seu::node_high $node $level]
             set hold [expr {$high ? $vdd : 0.0}]
-            if {$node eq "QP" && !$high} { set hold 0.3 }
+
+            # a section node holds a threshold from its rail, its partner sits at the other level
+            if {$node in $seu::section_nodes} {
+                set hold [expr {$high ? 1.1 : 0.7}]
+                set shift [expr {[dict exists $options partner $index] ? [dict get $options partner $index] : 0.0}]
+                dict set partners [node_column $row [seu::partner $node]] [expr {($high ? 0.0 : $vdd) + $shift}]
+            }
             set depth [expr {[dict exists $options depth $index] ? [dict get $options depth $index] : 0.6}]
             set peak [expr {$direction eq "in" ? $vdd + $depth : -$depth}]
             set ramp [expr {[dict exists $options ramp $index] ? [dict get $options ramp $index] : 1e-9}]
             set offset [expr {[dict exists $options start $index] ? [dict get $options start $index] : 0.0}]
-            dict set nodes $name [list $t0 $hold $peak $ramp $offset]
+            dict lappend nodes $name [list $t0 $hold $peak $ramp $offset]
         }
         incr index
     }
 
-    set lanes [seu::lanes $cycles]
-    set names [list time xdut.ck0 xdut.ck1 xdut.ckb0 xdut.ckb1]
-    for {set lane 0} {$lane < $seu::lane_count} {incr lane} { lappend names strike$lane }
-    for {set bit 0} {$bit < 16} {incr bit} { lappend names q$bit }
-    lappend names {*}[dict keys $nodes]
+    set names [list time xdut.ck0 xdut.ck1 xdut.ck2 xdut.ckb0 xdut.ckb1 xdut.ckb2]
+    for {set index 0} {$index < [llength $strikes]} {incr index} { lappend names "i(vhit$index)" }
+    lappend names q0
+    lappend names {*}[dict keys $nodes] {*}[dict keys $partners]
     set handle [open $path w]
-    puts $handle [join [lmap name $names {expr {"v($name)"}}] " "]
+    puts $handle [join [lmap name $names {expr {[string match "i(*" $name] ? $name : "v($name)"}}] " "]
     set word 0
     set next_read 0
     foreach t $points {
@@ -171,29 +188,32 @@ proc synthesize {path options} {
             set word [lindex $reads [expr {$next_read + 1}]]
             incr next_read 2
         }
-        set lines [dict create xdut.ck0 [wordline $t [dict get $edges 0]] xdut.ck1 [wordline $t [dict get $edges 1]] \
-            xdut.ckb0 [expr {$vdd - [wordline $t [dict get $edges 0]]}] xdut.ckb1 [expr {$vdd - [wordline $t [dict get $edges 1]]}]]
+        set lines [dict create]
+        foreach line {0 1 2} { dict set lines xdut.ck$line [wordline $t [dict get $edges $line]] }
+        foreach line {0 1 2} { dict set lines xdut.ckb$line [expr {$vdd - [wordline $t [dict get $edges $line]]}] }
         foreach {name t0 bump} $bumps {
             dict set lines $name [expr {[dict get $lines $name] + [swing [expr {$t - $t0}] 0.0 $bump 0.2e-9]}]
         }
         set row [list $t {*}[dict values $lines]]
-        set currents [lrepeat $seu::lane_count 0.0]
         set index 0
-        foreach strike $strikes t0 $starts lane $lanes {
+        foreach strike $strikes t0 $starts {
             set amplitude [expr {[dict exists $options amplitude $index] ? [dict get $options amplitude $index] : 7e-3}]
             set sign [expr {[lindex $strike 4] eq "out" ? 1.0 : -1.0}]
             if {[dict exists $options sign $index]} { set sign [expr {-$sign}] }
-            lset currents $lane [expr {[lindex $currents $lane] + $sign * [pulse [expr {$t - $t0}] $amplitude]}]
+            lappend row [expr {$sign * [pulse [expr {$t - $t0}] $amplitude]}]
             incr index
         }
-        lappend row {*}$currents
-        for {set bit 0} {$bit < 16} {incr bit} { lappend row [expr {($word >> $bit) & 1 ? $vdd : 0.0}] }
-        dict for {name shape} $nodes {
-            lassign $shape t0 hold peak ramp offset
-            set v [swing [expr {$t - $t0}] $hold $peak $ramp]
-            if {$t < $t0 + 0.3e-9} { set v [expr {$v + $offset}] }
+        lappend row [expr {$word & 1 ? $vdd : 0.0}]
+        dict for {name shapes} $nodes {
+            set v [lindex $shapes 0 1]
+            foreach shape $shapes {
+                lassign $shape t0 hold peak ramp offset
+                set v [expr {$v + [swing [expr {$t - $t0}] $hold $peak $ramp] - $hold}]
+                if {$t > $t0 - 5e-9 && $t < $t0 + 0.3e-9} { set v [expr {$v + $offset}] }
+            }
             lappend row $v
         }
+        lappend row {*}[dict values $partners]
         puts $handle [join [lmap value $row {format %.10e $value}] " "]
     }
     close $handle
@@ -215,37 +235,43 @@ proc near {value target tolerance} {
 }
 
 # nominal run: recovery after the slowest ramp, 0.3 ns + 0.925 of 2 ns
-set result [run [dict create ramp {0 1e-9 1 2e-9 2 0.5e-9}]]
+set result [run [dict create ramp {0 1e-9 1 2e-9 4 0.5e-9}]]
 check "nominal run is clean: [dict get $result problems]" [clean $result]
 check "recovery picks the slowest strike" [near [dict get $result recovery] 2.15e-9 10e-12]
-check "every strike lands" [expr {[dict get $result landed] == 6 && [dict get $result cases] == 6}]
-check "no bits lost" [expr {[dict get $result bits_lost] == 0 && [dict get $result read_errors] == 0}]
-check "reads counted" [expr {[dict get $result reads] == 7 && [dict get $result disturbed] == 1}]
+check "core recovery the same" [near [dict get $result core_recovery] 2.15e-9 10e-12]
+check "every strike lands" [expr {[dict get $result landed] == 9 && [dict get $result cases] == 9}]
+check "no bits lost" [expr {[dict get $result bits_lost] == 0 && [dict get $result read_errors] == 0 && [dict get $result sequence_lost] == 0}]
+check "reads counted" [expr {[dict get $result reads] == 11 && [dict get $result disturbed] == 1}]
 check "strike skew near zero" [expr {[dict get $result skew] < 2e-12}]
 check "CK bump of 0.4 V" [near [dict get $result ck_bump] 0.4 0.01]
 
-# worst recovery in the other order, and on an incoming strike of a low node
-set result [run [dict create ramp {0 2e-9 1 1e-9 2 0.5e-9}]]
+# worst recovery in the other order, and a slow section node apart from the core nodes
+set result [run [dict create ramp {0 2e-9 1 1e-9 4 0.5e-9}]]
 check "recovery, slowest first" [near [dict get $result recovery] 2.15e-9 10e-12]
-set result [run [dict create ramp {0 0.5e-9 1 1e-9 2 3e-9}]]
+set result [run [dict create ramp {0 0.5e-9 1 1e-9 4 3e-9}]]
 check "recovery, slowest last" [near [dict get $result recovery] 3.075e-9 10e-12]
+set result [run [dict create ramp {8 3e-9}]]
+check "section recovery counts in recovery" [near [dict get $result recovery] [expr {0.3e-9 + 3e-9 * 1.52 / 1.7}] 10e-12]
+check "section recovery stays out of core recovery" [near [dict get $result core_recovery] 1.225e-9 10e-12]
 
 # worst CK or CKB bump in both orders, CKB measured down from VDD
-set result [run [dict create depth {4 0.3 5 0.7}]]
+set result [run [dict create depth {2 0.3 3 0.7}]]
 check "CKB bump picked after a smaller CK bump" [near [dict get $result ck_bump] 0.7 0.01]
-set result [run [dict create depth {4 0.7 5 0.3}]]
+set result [run [dict create depth {2 0.7 3 0.3}]]
 check "CK bump picked before a smaller CKB bump" [near [dict get $result ck_bump] 0.7 0.01]
 
-# strike timing against the CK fall at 10% of VDD
+# strike timing against the CK fall at 10% of VDD of the accessed row
 set result [run [dict create delay {1 8e-12}]]
 check "8 ps late passes" [clean $result]
 check "8 ps skew reported" [near [dict get $result skew] 8e-12 1e-12]
 set result [run [dict create delay {1 15e-12}]]
 check "15 ps late fails" [expr {![clean $result]}]
-set result [run [dict create delay {2 -15e-12}]]
+set result [run [dict create delay {4 -15e-12}]]
 check "15 ps early fails" [expr {![clean $result]}]
-set result [run [dict create delay {3 20e-12}]]
+set result [run [dict create delay {6 20e-12}]]
 check "during strike 20 ps late fails" [expr {![clean $result]}]
+set result [run [dict create delay {8 -20e-12}]]
+check "sequence strike 20 ps early fails" [expr {![clean $result]}]
 set result [run [dict create reference 50]]
 check "strikes on the half-supply CK fall fail" [expr {![clean $result]}]
 set result [run [dict create delay {0 100e-12}]]
@@ -254,63 +280,81 @@ check "0.2 ns in place of 0.1 ns fails" [expr {![clean $result]}]
 # direction, charge and landing
 set result [run [dict create sign {0 1}]]
 check "outgoing strike sent incoming fails" [expr {![clean $result]}]
-set result [run [dict create sign {3 1}]]
+set result [run [dict create sign {5 1}]]
 check "swapped section strike fails" [expr {![clean $result]}]
-set result [run [dict create amplitude {1 14e-3}]]
+set result [run [dict create amplitude {4 14e-3}]]
 check "double charge fails" [expr {![clean $result]}]
-set result [run [dict create amplitude {1 3.5e-3}]]
+set result [run [dict create amplitude {4 3.5e-3}]]
 check "half charge fails" [expr {![clean $result]}]
 set result [run [dict create depth {0 0.2}]]
 check "outgoing strike 0.2 V below ground fails" [expr {![clean $result]}]
-set result [run [dict create depth {1 0.2}]]
+set result [run [dict create depth {4 0.2}]]
 check "incoming strike 0.2 V above VDD fails" [expr {![clean $result]}]
-set result [run [dict create depth {0 0.35 1 0.35}]]
+set result [run [dict create depth {0 0.35 4 0.35}]]
 check "0.35 V beyond the rails passes" [clean $result]
 
-# start levels
+# start levels: core nodes within 10% of their rail, section nodes 0.3 V beyond their partner
 set result [run [dict create start {0 -0.36}]]
 check "high core node at 80% of VDD fails" [expr {![clean $result]}]
-set result [run [dict create start {1 0.27}]]
+set result [run [dict create start {4 0.27}]]
 check "low core node at 15% of VDD fails" [expr {![clean $result]}]
-set result [run [dict create start {3 0.8}]]
-check "set-held section node above half supply fails" [expr {![clean $result]}]
+set result [run [dict create partner {8 0.85}]]
+check "high section node 0.25 V above its partner fails" [expr {![clean $result]}]
+set result [run [dict create partner {8 0.75}]]
+check "high section node 0.35 V above its partner passes" [clean $result]
+set result [run [dict create partner {5 0.75}]]
+check "high p-section node 0.35 V above its partner passes" [clean $result]
+set result [run [dict create partner {5 0.85}]]
+check "high p-section node 0.25 V above its partner fails" [expr {![clean $result]}]
 
 # bits at the pins
-set result [run [dict create flips {{4 5}}]]
+set result [run [dict create flips {{3 0}}]]
 check "one wrong bit in a read back" [expr {[dict get $result bits_lost] == 1 && [dict get $result read_errors] == 0}]
-set result [run [dict create flips {{6 0} {6 9} {9 3}}]]
-check "disturbed read counted apart" [expr {[dict get $result bits_lost] == 1 && [dict get $result read_errors] == 2}]
-set result [run [dict create flips {{2 7} {4 7} {9 7}}]]
-check "a bit seen wrong by three reads counts once" [expr {[dict get $result bits_lost] == 1}]
-set result [run [dict create flips {{7 2} {10 2}}]]
+set result [run [dict create flips {{16 0} {17 0}}]]
+check "disturbed read counted apart" [expr {[dict get $result bits_lost] == 1 && [dict get $result read_errors] == 1}]
+set result [run [dict create flips {{20 0}}]]
+check "a bit lost to a sequence counts apart" [expr {[dict get $result sequence_lost] == 1 && [dict get $result bits_lost] == 0}]
+set result [run [dict create flips {{10 0} {11 0}}]]
+check "a bit seen wrong by two reads counts once" [expr {[dict get $result bits_lost] == 1}]
+set result [run [dict create flips {{4 0} {11 0}}]]
 check "a bit lost again after a rewrite counts twice" [expr {[dict get $result bits_lost] == 2}]
-set result [run [dict create flips {{2 7} {4 8}}]]
-check "two bits of a word count twice" [expr {[dict get $result bits_lost] == 2}]
+set result [run [dict create flips {{13 0} {14 0}}]]
+check "wrong bits of two words count twice" [expr {[dict get $result bits_lost] == 2}]
 
-# CI pattern: every binding node in both states, struck after an access and one period on
+# pattern rules
+check "a strike on a cell not written since its last strike is refused" \
+    [catch {seu::strikes {{W 0 P {{0 Q after}}} {R 0 P} {R 0 P {{0 QB after}}} {R 0 P}}}]
+check "a write before a read back is refused" [catch {seu::strikes {{W 0 P {{0 Q after}}} {W 0 P} {R 0 P}}}]
+check "a second strike before a read back is refused outside a sequence" \
+    [catch {seu::strikes {{W 0 P {{0 Q after}}} {W 1 P {{0 QB during}}} {R 0 P}}}]
+check "a sequence of strikes is accepted" \
+    [expr {![catch {seu::strikes {{W 0 P {{0 Q after sequence}}} {W 1 P {{0 QB after sequence}}} {R 0 P}}}]}]
+
+# CI pattern: Q and QB in both states after a write, after a read and one period on; QP and QNB
+# in both states one period on; CK, CKB, a read under a strike, and four strikes on one cell
 set binding {}
-set after_write 0
+set sequence 0
 foreach strike [seu::strikes] {
-    lassign $strike k row node when direction level
-    lappend binding "$node $level $when"
-    if {$when eq "after" && [lindex $seu::cycles $k 0] eq "W"} { incr after_write }
+    lassign $strike k row node when direction level group
+    if {$group eq "sequence"} { incr sequence; continue }
+    lappend binding "$node $level $when [lindex $seu::cycles $k 0]"
 }
 set covered 1
-foreach node {Q QB QP QNB} {
+foreach node {Q QB} {
     foreach level {0 1} {
-        foreach when {after period} {
-            if {"$node $level $when" ni $binding} { set covered 0 }
+        foreach case {"after W" "after R" "period W"} {
+            if {"$node $level $case" ni $binding} { set covered 0 }
         }
     }
 }
+foreach node {QP QNB} {
+    foreach level {0 1} {
+        if {"$node $level period W" ni $binding} { set covered 0 }
+    }
+}
 check "CI pattern strikes Q, QB, QP and QNB in both states" $covered
-check "half the CI after strikes follow a write" [expr {$after_write == 4}]
-check "CI pattern strikes CK, CKB and a read" [expr {[lsearch $binding "CK * during"] >= 0 && [lsearch $binding "CKB * during"] >= 0 && [lsearch $binding "Q * during"] >= 0}]
-
-# full pattern, run outside CI
-source [file join $root benches seu_pattern_full.tcl]
-check "full pattern has 35 cases" [expr {[llength [seu::strikes]] == 35}]
-source [file join $root benches seu_pattern.tcl]
+check "CI pattern strikes CK, CKB and a read" [expr {[lsearch $binding "CK * during *"] >= 0 && [lsearch $binding "CKB * during *"] >= 0 && [lsearch $binding "Q * during R"] >= 0}]
+check "CI pattern strikes one cell four times in a row" [expr {$sequence == 4}]
 
 # inputs that must stop the script
 set script [file join $root benches seu_post.tcl]
@@ -320,10 +364,33 @@ proc exits_nonzero {args} {
     return [catch {exec tclsh {*}$args 2>@1} output]
 }
 check "missing file fails" [exits_nonzero $script 20 [file join $work none.dat]]
-check "garbled file fails" [exits_nonzero $script 20 [file join $root tests cases seu_garbled.dat]]
-check "short file fails" [exits_nonzero $script 20 [file join $root tests cases seu_short.dat]]
-check "file without a strike column fails" [exits_nonzero $script 20 [file join $root tests cases seu_no_strike.dat]]
-check "bad period fails" [exits_nonzero $script twenty [file join $root tests cases seu_short.dat]]
+
+# broken copies of a good waveform file, made here because waveform files are not committed
+set good [file join $work good.dat]
+synthesize $good {}
+set handle [open $good r]
+set lines [split [string trimright [read $handle] "\n"] "\n"]
+close $handle
+proc write_lines {name lines} {
+    global work
+    set path [file join $work $name]
+    set handle [open $path w]
+    puts $handle [join $lines "\n"]
+    close $handle
+    return $path
+}
+set pattern [write_lines pattern.tcl [list "namespace eval seu { variable cycles {$cycles} }"]]
+set garbled [write_lines garbled.dat [lreplace $lines 40 40 "1.0e-9 abc"]]
+set short [write_lines short.dat [lrange $lines 0 3]]
+set header [lindex $lines 0]
+set keep [lsearch -all -not -glob $header "i(*"]
+set stripped [lmap line $lines {join [lmap i $keep {lindex $line $i}] " "}]
+set no_strike [write_lines no_strike.dat $stripped]
+check "good copy passes" [expr {![exits_nonzero $script -pattern $pattern 20 $good]}]
+check "garbled file fails" [exits_nonzero $script -pattern $pattern 20 $garbled]
+check "short file fails" [exits_nonzero $script -pattern $pattern 20 $short]
+check "file without a strike column fails" [exits_nonzero $script -pattern $pattern 20 $no_strike]
+check "bad period fails" [exits_nonzero $script -pattern $pattern twenty $good]
 
 file delete -force $work
 puts "$passed passed, $failed failed"
