@@ -17,3 +17,15 @@ signoff/pending: in low-voltage mode the 100 ns cycles take too long at a 100 ps
 400 ps step stopped on a timestep too small as a strike began; the post's onset check reads the
 strike start 16 to 60 ps early, because the solver's points are 20 to 100 ps apart where the
 current starts.
+
+Second round. Profiling the first 60 ns of the strike bench at tt, 1.62 V showed that the B
+sources that summed the strike currents into three saved lanes tripled the Newton iterations even
+with every strike idle (9,298 iterations over 722 points, against 2,943 over 702 without them).
+They are gone: the bench saves each strike's 0 V source current instead. The strikes now start
+from PULSE steps that the deck places on solver breakpoints, and the slice keeps column 0 in full
+with the other columns as lumped device loads (1.45 GB against 3.3 GB). The 48-cycle pattern
+then took 450 s at tt, 1.62 V, strike-free prefix pass included (run folder
+build/lead/seu_fast_tt, schematic). Still open: the low-voltage bench did not finish in its
+5 minutes, and strikes scheduled from the prefix pass start up to 113 ps from their own CK edge,
+because the CK delays of a row differ from one cycle to the next by that much at a 1 ns maximum
+step. A strike-free pass over the whole run, or a smaller step around the edges, is the next try.
