@@ -45,7 +45,7 @@ See doc/design_review.rst for why the published 18-transistor arrangement was no
 
 Figures from `signoff run signoff/batstore.toml` on a clean clone (the CI run, 83 minutes), schematic with
 estimated wire loads, worst over the corners named: tt (27 C), ss (-40 C), ff (125 C), sf and fs
-(-40 C). Fast-mode access is at 1.62 V and low-voltage access at 1.4 V at every corner.
+(-40 C). Fast-mode access is at 1.62 V and low-voltage access at 1.4 V at every corner. These figures were made with the 24-transistor cell, before the set stacks; the march runs in doc/records.rst used the 28-transistor cell (0 wrong bits, 2.15 to 7.87 ns).
 
 | row | limit | figure | run |
 |---|---|---|---|
