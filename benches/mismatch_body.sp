@@ -3,6 +3,7 @@
 .include $ROOT/cells/column.sp
 .include $ROOT/cells/timing.sp
 .include $ROOT/cells/batstore_ctrl.sp
+.include $ROOT/benches/slice_loads.sp
 .include $ROOT/benches/mismatch_slice.sp
 
 .param tr = 100p
@@ -12,7 +13,7 @@ Vddm VDD 0 {vdd}
 Vddi VDDI 0 {vdd}
 Vss VSS 0 0
 
-xdut CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 MODE RST_N Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS mismatch_slice
+xdut CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 MODE RST_N Q0 VDD VSS mismatch_slice
 
 * pattern, edge k at (k+1)*T, inputs change half a period before it
 *   k     0    1     2    3
@@ -64,36 +65,6 @@ xbuf_d15 data_src VSS VSS VDDI VDDI D15 sky130_fd_sc_hd__buf_2
 * outputs, each into a kit inverter and 20 fF of wire
 xload0 Q0 VSS VSS VDDI VDDI qb0 sky130_fd_sc_hd__inv_1
 CQ0 Q0 VSS 20f
-xload1 Q1 VSS VSS VDDI VDDI qb1 sky130_fd_sc_hd__inv_1
-CQ1 Q1 VSS 20f
-xload2 Q2 VSS VSS VDDI VDDI qb2 sky130_fd_sc_hd__inv_1
-CQ2 Q2 VSS 20f
-xload3 Q3 VSS VSS VDDI VDDI qb3 sky130_fd_sc_hd__inv_1
-CQ3 Q3 VSS 20f
-xload4 Q4 VSS VSS VDDI VDDI qb4 sky130_fd_sc_hd__inv_1
-CQ4 Q4 VSS 20f
-xload5 Q5 VSS VSS VDDI VDDI qb5 sky130_fd_sc_hd__inv_1
-CQ5 Q5 VSS 20f
-xload6 Q6 VSS VSS VDDI VDDI qb6 sky130_fd_sc_hd__inv_1
-CQ6 Q6 VSS 20f
-xload7 Q7 VSS VSS VDDI VDDI qb7 sky130_fd_sc_hd__inv_1
-CQ7 Q7 VSS 20f
-xload8 Q8 VSS VSS VDDI VDDI qb8 sky130_fd_sc_hd__inv_1
-CQ8 Q8 VSS 20f
-xload9 Q9 VSS VSS VDDI VDDI qb9 sky130_fd_sc_hd__inv_1
-CQ9 Q9 VSS 20f
-xload10 Q10 VSS VSS VDDI VDDI qb10 sky130_fd_sc_hd__inv_1
-CQ10 Q10 VSS 20f
-xload11 Q11 VSS VSS VDDI VDDI qb11 sky130_fd_sc_hd__inv_1
-CQ11 Q11 VSS 20f
-xload12 Q12 VSS VSS VDDI VDDI qb12 sky130_fd_sc_hd__inv_1
-CQ12 Q12 VSS 20f
-xload13 Q13 VSS VSS VDDI VDDI qb13 sky130_fd_sc_hd__inv_1
-CQ13 Q13 VSS 20f
-xload14 Q14 VSS VSS VDDI VDDI qb14 sky130_fd_sc_hd__inv_1
-CQ14 Q14 VSS 20f
-xload15 Q15 VSS VSS VDDI VDDI qb15 sky130_fd_sc_hd__inv_1
-CQ15 Q15 VSS 20f
 
 * Column 0's rows start opposite to what the pattern writes, so both writes flip their cell.
 .ic v(xdut.xcol0.xcell0.Q)=0 v(xdut.xcol0.xcell0.QB)={vdd} v(xdut.xcol0.xcell0.Q2)=0 v(xdut.xcol0.xcell0.QB2)={vdd}

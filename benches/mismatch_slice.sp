@@ -1,18 +1,6 @@
-* batstore slice: control, timing, decoder and column 0 in full, rows 0 and 15 of the other columns on stub bitlines
+* batstore slice: control, timing, decoder and column 0 in full, the other columns as device loads
 
-* one stub column, the cells of rows 0 and 15 with the whole periphery
-.subckt mismatch_stub BL BLB CK0 CKB0 CK15 CKB15 PRE_N WEP DIN SAE RST_N Q VDD VSS
-xcell0 BL BLB CK0 CKB0 VDD VSS bitcell
-xcell15 BL BLB CK15 CKB15 VDD VSS bitcell
-XPRE BL BLB PRE_N VDD precharge
-XWD BL BLB DIN WEP VDD VSS write_driver
-XSA BL BLB SAE OUT OUTB VDD VSS sense_amp
-XOUT OUT OUTB RST_N Q VDD VSS out_latch
-CBL BL VSS 12f
-CBLB BLB VSS 12f
-.ends mismatch_stub
-
-.subckt mismatch_slice CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 MODE RST_N Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS
+.subckt mismatch_slice CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 MODE RST_N Q0 VDD VSS
 
 * control logic, kit cells
 xctrl CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 MODE RST_N ADDR0 ADDR1 ADDR2 ADDR3 DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15 WE MODE_Q GCLK RSTB VDD VSS batstore_ctrl
@@ -25,21 +13,6 @@ xdecoder ADDR0 ADDR1 ADDR2 ADDR3 WLEN CK0 CK1 CK2 CK3 CK4 CK5 CK6 CK7 CK8 CK9 CK
 xcol0 BL0 BLB0 CK0 CK1 CK2 CK3 CK4 CK5 CK6 CK7 CK8 CK9 CK10 CK11 CK12 CK13 CK14 CK15 CKB0 CKB1 CKB2 CKB3 CKB4 CKB5 CKB6 CKB7 CKB8 CKB9 CKB10 CKB11 CKB12 CKB13 CKB14 CKB15 PRE_N WEP DIN0 SAE RSTB Q0 VDD VSS column
 
 * columns 1 to 15, rows 0 and 15 only
-xstub1 BL1 BLB1 CK0 CKB0 CK15 CKB15 PRE_N WEP DIN1 SAE RSTB Q1 VDD VSS mismatch_stub
-xstub2 BL2 BLB2 CK0 CKB0 CK15 CKB15 PRE_N WEP DIN2 SAE RSTB Q2 VDD VSS mismatch_stub
-xstub3 BL3 BLB3 CK0 CKB0 CK15 CKB15 PRE_N WEP DIN3 SAE RSTB Q3 VDD VSS mismatch_stub
-xstub4 BL4 BLB4 CK0 CKB0 CK15 CKB15 PRE_N WEP DIN4 SAE RSTB Q4 VDD VSS mismatch_stub
-xstub5 BL5 BLB5 CK0 CKB0 CK15 CKB15 PRE_N WEP DIN5 SAE RSTB Q5 VDD VSS mismatch_stub
-xstub6 BL6 BLB6 CK0 CKB0 CK15 CKB15 PRE_N WEP DIN6 SAE RSTB Q6 VDD VSS mismatch_stub
-xstub7 BL7 BLB7 CK0 CKB0 CK15 CKB15 PRE_N WEP DIN7 SAE RSTB Q7 VDD VSS mismatch_stub
-xstub8 BL8 BLB8 CK0 CKB0 CK15 CKB15 PRE_N WEP DIN8 SAE RSTB Q8 VDD VSS mismatch_stub
-xstub9 BL9 BLB9 CK0 CKB0 CK15 CKB15 PRE_N WEP DIN9 SAE RSTB Q9 VDD VSS mismatch_stub
-xstub10 BL10 BLB10 CK0 CKB0 CK15 CKB15 PRE_N WEP DIN10 SAE RSTB Q10 VDD VSS mismatch_stub
-xstub11 BL11 BLB11 CK0 CKB0 CK15 CKB15 PRE_N WEP DIN11 SAE RSTB Q11 VDD VSS mismatch_stub
-xstub12 BL12 BLB12 CK0 CKB0 CK15 CKB15 PRE_N WEP DIN12 SAE RSTB Q12 VDD VSS mismatch_stub
-xstub13 BL13 BLB13 CK0 CKB0 CK15 CKB15 PRE_N WEP DIN13 SAE RSTB Q13 VDD VSS mismatch_stub
-xstub14 BL14 BLB14 CK0 CKB0 CK15 CKB15 PRE_N WEP DIN14 SAE RSTB Q14 VDD VSS mismatch_stub
-xstub15 BL15 BLB15 CK0 CKB0 CK15 CKB15 PRE_N WEP DIN15 SAE RSTB Q15 VDD VSS mismatch_stub
 
 * row wires, 145 um of metal 2 each
 CCK0 CK0 VSS 17.4f
@@ -111,5 +84,25 @@ CPRE_N PRE_N VSS 15.6f
 CWEP WEP VSS 15.6f
 CSAE SAE VSS 15.6f
 CRSTB RSTB VSS 15.6f
+
+* columns 1 to 15 as the loads that they put on the column controls, rows 0 and 15 and the data
+xperiphery PRE_N WEP SAE RSTB VDD VSS slice_periphery
+xrowload0 CK0 CKB0 VDD VSS slice_rowload
+xrowload15 CK15 CKB15 VDD VSS slice_rowload
+XDINLOAD1 VSS DIN1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
+XDINLOAD2 VSS DIN2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
+XDINLOAD3 VSS DIN3 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
+XDINLOAD4 VSS DIN4 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
+XDINLOAD5 VSS DIN5 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
+XDINLOAD6 VSS DIN6 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
+XDINLOAD7 VSS DIN7 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
+XDINLOAD8 VSS DIN8 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
+XDINLOAD9 VSS DIN9 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
+XDINLOAD10 VSS DIN10 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
+XDINLOAD11 VSS DIN11 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
+XDINLOAD12 VSS DIN12 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
+XDINLOAD13 VSS DIN13 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
+XDINLOAD14 VSS DIN14 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
+XDINLOAD15 VSS DIN15 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
 
 .ends mismatch_slice

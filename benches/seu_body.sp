@@ -3,6 +3,7 @@
 .include $ROOT/cells/column.sp
 .include $ROOT/cells/timing.sp
 .include $ROOT/cells/batstore_ctrl.sp
+.include $ROOT/benches/slice_loads.sp
 .include $ROOT/benches/seu_slice.sp
 .include $ROOT/benches/strike.sp
 

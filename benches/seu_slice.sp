@@ -1,22 +1,5 @@
 * batstore slice for the strike benches: column 0 in full, the other columns as device loads
 
-* CK and CKB load of the 15 cells of a row outside column 0
-.subckt seu_slice_rowload CK CKB VDD VSS
-XNGATE VSS CK VSS VSS sky130_fd_pr__nfet_01v8 w=39.0 l=0.20 ad=0 as=0 pd=0 ps=0 $ 60 access gates
-XPDIFF VDD VDD CK VDD sky130_fd_pr__pfet_01v8 w=12.6 l=0.40 ad=0 as=3.402 pd=0 ps=41.4 $ 30 p-set sources
-XNDIFF VSS VSS CKB VSS sky130_fd_pr__nfet_01v8 w=12.6 l=0.60 ad=0 as=3.402 pd=0 ps=41.4 $ 30 n-set sources
-.ends seu_slice_rowload
-
-* column controls of the 15 other columns' periphery, as the gates that they drive
-.subckt seu_slice_periphery PRE_N WEP SAE RST_N VDD VSS
-XPRE VDD PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=42.6 l=0.15 ad=0 as=0 pd=0 ps=0 $ 45 precharge and equaliser gates
-XWEP VSS WEP VSS VSS sky130_fd_pr__nfet_01v8 w=60.0 l=0.15 ad=0 as=0 pd=0 ps=0 $ 30 write-driver enables
-XSAEN VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 w=30.0 l=0.15 ad=0 as=0 pd=0 ps=0 $ 15 amplifier tails
-XSAEP VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 ad=0 as=0 pd=0 ps=0 $ 60 amplifier reset devices
-XRSTN VSS RST_N VSS VSS sky130_fd_pr__nfet_01v8 w=21.3 l=0.15 ad=0 as=0 pd=0 ps=0 $ output-latch reset inputs
-XRSTP VDD RST_N VDD VDD sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=0 as=0 pd=0 ps=0
-.ends seu_slice_periphery
-
 .subckt seu_slice CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 MODE RST_N Q0 VDD VSS
 
 * control logic, kit cells
@@ -47,23 +30,23 @@ XDINLOAD14 VSS DIN14 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=
 XDINLOAD15 VSS DIN15 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
 
 * columns 1 to 15 on the column controls and on every row
-xperiphery PRE_N WEP SAE RSTB VDD VSS seu_slice_periphery
-xrowload0 CK0 CKB0 VDD VSS seu_slice_rowload
-xrowload1 CK1 CKB1 VDD VSS seu_slice_rowload
-xrowload2 CK2 CKB2 VDD VSS seu_slice_rowload
-xrowload3 CK3 CKB3 VDD VSS seu_slice_rowload
-xrowload4 CK4 CKB4 VDD VSS seu_slice_rowload
-xrowload5 CK5 CKB5 VDD VSS seu_slice_rowload
-xrowload6 CK6 CKB6 VDD VSS seu_slice_rowload
-xrowload7 CK7 CKB7 VDD VSS seu_slice_rowload
-xrowload8 CK8 CKB8 VDD VSS seu_slice_rowload
-xrowload9 CK9 CKB9 VDD VSS seu_slice_rowload
-xrowload10 CK10 CKB10 VDD VSS seu_slice_rowload
-xrowload11 CK11 CKB11 VDD VSS seu_slice_rowload
-xrowload12 CK12 CKB12 VDD VSS seu_slice_rowload
-xrowload13 CK13 CKB13 VDD VSS seu_slice_rowload
-xrowload14 CK14 CKB14 VDD VSS seu_slice_rowload
-xrowload15 CK15 CKB15 VDD VSS seu_slice_rowload
+xperiphery PRE_N WEP SAE RSTB VDD VSS slice_periphery
+xrowload0 CK0 CKB0 VDD VSS slice_rowload
+xrowload1 CK1 CKB1 VDD VSS slice_rowload
+xrowload2 CK2 CKB2 VDD VSS slice_rowload
+xrowload3 CK3 CKB3 VDD VSS slice_rowload
+xrowload4 CK4 CKB4 VDD VSS slice_rowload
+xrowload5 CK5 CKB5 VDD VSS slice_rowload
+xrowload6 CK6 CKB6 VDD VSS slice_rowload
+xrowload7 CK7 CKB7 VDD VSS slice_rowload
+xrowload8 CK8 CKB8 VDD VSS slice_rowload
+xrowload9 CK9 CKB9 VDD VSS slice_rowload
+xrowload10 CK10 CKB10 VDD VSS slice_rowload
+xrowload11 CK11 CKB11 VDD VSS slice_rowload
+xrowload12 CK12 CKB12 VDD VSS slice_rowload
+xrowload13 CK13 CKB13 VDD VSS slice_rowload
+xrowload14 CK14 CKB14 VDD VSS slice_rowload
+xrowload15 CK15 CKB15 VDD VSS slice_rowload
 
 * row wires, 145 um of metal 2 each
 CCK0 CK0 VSS 17.4f

@@ -31,7 +31,7 @@ its test in tests/.
        strikes on one cell between its write and its read (sequence_lost, a row of our own)
      - bits_lost, sequence_lost, read_errors, recovery_ns
    * - mismatch_lv
-     - slice: column 0 in full, rows 0 and 15 of the other columns
+     - slice: column 0 in full, the other columns as device loads on rows 0 and 15 and the column controls
      - writes and reads both values in rows 0 and 15 with 30 ns cycles in low-voltage mode
      - margin_mv, write_ratio
    * - standby
@@ -47,8 +47,11 @@ the write only, because 0.1 ns after CK falls both nodes of a section still sit 
 level, so neither is yet 0.3 V beyond its partner.
 
 What the benches leave out: the slices replace cells and periphery that the bench never reads by
-lumped device loads (gates and diffusions of the same sizes), so only column 0's output is read
-in the strike benches. The strike benches in CI cover the specification's four binding nodes;
+lumped device loads (gates and diffusions of the same sizes, benches/slice_loads.sp), so only
+column 0's output is read in the strike and mismatch benches. With the stub columns of rows 0
+and 15 in place, a mismatch sample spent 130 to 510 s, most of it finding the operating point;
+with the loads it takes about 80 s and gave the same write ratio and split within 2% on two
+samples (build/lead/mm_lump, schematic). The strike benches in CI cover the specification's four binding nodes;
 Q2, QB2, QPB and QN are struck only by the single-cell bench outside CI.
 mismatch_lv takes the sense amplifier's offset as the threshold difference of column 0's input
 pair as the first read's SAE rises. That is the first-order offset of a latch with a large

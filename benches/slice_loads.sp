@@ -1,0 +1,18 @@
+* Loads of the columns that a slice leaves out, as the gates and diffusions that they put on its lines
+
+* CK and CKB load of the 15 cells of a row outside column 0
+.subckt slice_rowload CK CKB VDD VSS
+XNGATE VSS CK VSS VSS sky130_fd_pr__nfet_01v8 w=39.0 l=0.20 ad=0 as=0 pd=0 ps=0 $ 60 access gates
+XPDIFF VDD VDD CK VDD sky130_fd_pr__pfet_01v8 w=12.6 l=0.40 ad=0 as=3.402 pd=0 ps=41.4 $ 30 p-set sources
+XNDIFF VSS VSS CKB VSS sky130_fd_pr__nfet_01v8 w=12.6 l=0.60 ad=0 as=3.402 pd=0 ps=41.4 $ 30 n-set sources
+.ends slice_rowload
+
+* column controls of the 15 other columns' periphery, as the gates that they drive
+.subckt slice_periphery PRE_N WEP SAE RST_N VDD VSS
+XPRE VDD PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=42.6 l=0.15 ad=0 as=0 pd=0 ps=0 $ 45 precharge and equaliser gates
+XWEP VSS WEP VSS VSS sky130_fd_pr__nfet_01v8 w=60.0 l=0.15 ad=0 as=0 pd=0 ps=0 $ 30 write-driver enables
+XSAEN VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 w=30.0 l=0.15 ad=0 as=0 pd=0 ps=0 $ 15 amplifier tails
+XSAEP VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 ad=0 as=0 pd=0 ps=0 $ 60 amplifier reset devices
+XRSTN VSS RST_N VSS VSS sky130_fd_pr__nfet_01v8 w=21.3 l=0.15 ad=0 as=0 pd=0 ps=0 $ output-latch reset inputs
+XRSTP VDD RST_N VDD VDD sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=0 as=0 pd=0 ps=0
+.ends slice_periphery
