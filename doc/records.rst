@@ -156,6 +156,73 @@ words with address-dependent data, a read of all, a write of the complements and
      - 7.87 ns
      - 47 min, 7.3 GB
 
+Scheduled strike benches over the corners
+-----------------------------------------
+
+From ``.ci/run`` on a clean clone of commit 012d2da, run outside the landing (run folders
+build/signoff/batstore/spec/seu_fast/CORNER_vdd_1.62, schematic, the 48-cycle pattern on the slice
+with column 0 in full). Every binding case hits a freshly written cell; 23 strikes a run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, 1.62 V, fast mode
+     - strikes landed
+     - bits lost
+     - sequence bits lost
+     - read errors
+     - CK bump
+     - worst core recovery
+     - worst section recovery
+   * - tt, 27 C
+     - 23 of 23
+     - 0
+     - 0
+     - 0
+     - 0.17 V
+     - 1.36 ns
+     - 6.98 ns
+   * - ss, -40 C
+     - 23 of 23
+     - 0
+     - 0
+     - 0
+     - 0.16 V
+     - 1.57 ns
+     - not back within 20 ns
+   * - ff, 125 C
+     - 23 of 23
+     - 0
+     - 0
+     - 0
+     - 0.22 V
+     - 1.25 ns
+     - 3.19 ns
+   * - sf, -40 C
+     - 23 of 23
+     - 0
+     - 0
+     - 0
+     - 0.13 V
+     - 1.72 ns
+     - not back within 20 ns
+   * - fs, -40 C
+     - 23 of 23
+     - 0
+     - 0
+     - 0
+     - 0.14 V
+     - 1.34 ns
+     - not back within 20 ns
+
+The post rejected every run, because strikes started 76 to 113 ps from their CK reference: the
+schedule came from a prefix pass, and a row's CK delay differs by that much between cycles at the
+1 ns maximum step. The bits were kept all the same, where the 24-transistor cell lost one at
+-40 C. A section node struck at -40 C stays more than 10% of VDD from its level before the strike
+for a whole period, because the set stack holds it only through subthreshold current until the
+row's next access; the core is not affected. seu_lv did not finish within its 5 minutes at any
+corner.
+
 CPU time of a macro cycle
 -------------------------
 

@@ -57,15 +57,16 @@ estimated wire loads, worst over the corners named: tt (27 C), ss (-40 C), ff (1
 | idd, mean supply current, 50 MHz, tt, 1.8 V | 0.6 mA | 0.357 mA | macro_fast, schematic |
 | margin_lv, sigma/mean of split minus offset | 0.1666 | 0.0105 | mismatch_lv, 40 samples, schematic |
 | write_lv, flip over write pulse | 0.7 | 0.484 (worst of 40) | mismatch_lv, 40 samples, schematic |
-| seu_fast, seu_lv, bits lost | 0 | 0 at tt, 1.62 V, run rejected by its post; open (see signoff/pending) | seu_fast (one run outside CI), schematic |
+| seu_fast, seu_lv, bits lost | 0 | seu_fast 0 at every corner, runs rejected by the post; open (see signoff/pending) | seu_fast, CI run outside the landing, schematic |
 | standby at ff, 125 C, 1.98 V (stretch) | 2 uA | 104.4 uA (not met) | standby, schematic |
 
 The strike benches were rebuilt: every binding case hits a freshly written cell, strikes are
 placed by the deck on solver breakpoints, and a sequence of four strikes on one cell is a row of
-our own. In a single run at tt, 1.62 V (schematic, not the CI run) the fast-mode bench lost no bit
-and landed all 23 strikes, with a worst core recovery of 1.33 ns, but its post rejects the run
-because strikes start up to 113 ps from their CK reference. The low-voltage bench has not
-finished within its limit, so both strike rows stay open (doc/failures/strike_bench_cost.rst).
+our own. In a run of .ci/run outside the landing (schematic) the fast-mode bench lost no bit at
+any of the five corners and landed all 23 strikes, with core recoveries of 1.25 to 1.72 ns, but
+its post rejects every run because strikes start up to 113 ps from their CK reference. The
+low-voltage bench has not finished within its limit, so both strike rows stay open
+(doc/records.rst, Scheduled strike benches over the corners).
 The set stacks that replaced single set devices are recorded on one cell in doc/records.rst.
 The model rows, the logic bench and flow,
 the drawn column and the planted faults are not built yet. signoff/pending lists every open
