@@ -89,20 +89,6 @@ CRSTB RSTB VSS 15.6f
 xperiphery PRE_N WEP SAE RSTB VDD VSS slice_periphery
 xrowload0 CK0 CKB0 VDD VSS slice_rowload
 xrowload15 CK15 CKB15 VDD VSS slice_rowload
-XDINLOAD1 VSS DIN1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
-XDINLOAD2 VSS DIN2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
-XDINLOAD3 VSS DIN3 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
-XDINLOAD4 VSS DIN4 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
-XDINLOAD5 VSS DIN5 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
-XDINLOAD6 VSS DIN6 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
-XDINLOAD7 VSS DIN7 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
-XDINLOAD8 VSS DIN8 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
-XDINLOAD9 VSS DIN9 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
-XDINLOAD10 VSS DIN10 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
-XDINLOAD11 VSS DIN11 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
-XDINLOAD12 VSS DIN12 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
-XDINLOAD13 VSS DIN13 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
-XDINLOAD14 VSS DIN14 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
-XDINLOAD15 VSS DIN15 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
+xdataloads DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15 VSS slice_data_loads
 
 .ends mismatch_slice

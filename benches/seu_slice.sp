@@ -12,22 +12,7 @@ xdecoder ADDR0 ADDR1 ADDR2 ADDR3 WLEN CK0 CK1 CK2 CK3 CK4 CK5 CK6 CK7 CK8 CK9 CK
 * column 0 in full
 xcol0 BL0 BLB0 CK0 CK1 CK2 CK3 CK4 CK5 CK6 CK7 CK8 CK9 CK10 CK11 CK12 CK13 CK14 CK15 CKB0 CKB1 CKB2 CKB3 CKB4 CKB5 CKB6 CKB7 CKB8 CKB9 CKB10 CKB11 CKB12 CKB13 CKB14 CKB15 PRE_N WEP DIN0 SAE RSTB Q0 VDD VSS column
 
-* The data inputs of columns 1 to 15 drive only their own write drivers: two gates each.
-XDINLOAD1 VSS DIN1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
-XDINLOAD2 VSS DIN2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
-XDINLOAD3 VSS DIN3 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
-XDINLOAD4 VSS DIN4 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
-XDINLOAD5 VSS DIN5 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
-XDINLOAD6 VSS DIN6 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
-XDINLOAD7 VSS DIN7 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
-XDINLOAD8 VSS DIN8 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
-XDINLOAD9 VSS DIN9 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
-XDINLOAD10 VSS DIN10 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
-XDINLOAD11 VSS DIN11 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
-XDINLOAD12 VSS DIN12 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
-XDINLOAD13 VSS DIN13 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
-XDINLOAD14 VSS DIN14 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
-XDINLOAD15 VSS DIN15 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
+xdataloads DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15 VSS slice_data_loads
 
 * columns 1 to 15 on the column controls and on every row
 xperiphery PRE_N WEP SAE RSTB VDD VSS slice_periphery

@@ -16,3 +16,22 @@ XSAEP VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 ad=0 as=0 pd=0 ps=0 
 XRSTN VSS RST_N VSS VSS sky130_fd_pr__nfet_01v8 w=21.3 l=0.15 ad=0 as=0 pd=0 ps=0 $ output-latch reset inputs
 XRSTP VDD RST_N VDD VDD sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=0 as=0 pd=0 ps=0
 .ends slice_periphery
+
+* data inputs of columns 1 to 15, each the two gates of its own write driver
+.subckt slice_data_loads DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15 VSS
+XLOAD1 VSS DIN1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
+XLOAD2 VSS DIN2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
+XLOAD3 VSS DIN3 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
+XLOAD4 VSS DIN4 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
+XLOAD5 VSS DIN5 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
+XLOAD6 VSS DIN6 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
+XLOAD7 VSS DIN7 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
+XLOAD8 VSS DIN8 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
+XLOAD9 VSS DIN9 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
+XLOAD10 VSS DIN10 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
+XLOAD11 VSS DIN11 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
+XLOAD12 VSS DIN12 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
+XLOAD13 VSS DIN13 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
+XLOAD14 VSS DIN14 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
+XLOAD15 VSS DIN15 VSS VSS sky130_fd_pr__nfet_01v8 w=2.42 l=0.15 ad=0 as=0 pd=0 ps=0
+.ends slice_data_loads

@@ -1,0 +1,18 @@
+Mismatch samples spent minutes on the operating point
+=====================================================
+
+With the 28-transistor cell, a mismatch_lv sample on the old slice (column 0 in full, and the
+cells of rows 0 and 15 with the whole periphery in each other column) took 130 to 510 s, of which
+the transient was only about 60 s. The rest went into finding the operating point: up to 9,400
+Newton iterations of stepping, more for some draws than for others. The stub columns held 30 more
+latching cells and 15 more sense amplifiers and output latches, none of which the bench reads.
+
+Fix: the slice now keeps column 0 in full and stands in for the other columns with the gates and
+diffusions that they put on the row lines, the column controls and the data lines
+(benches/slice_loads.sp, shared with the strike slice). A sample takes about 80 s, and two samples
+gave the same write ratio and split within 2% (build/lead/mm_lump, schematic).
+
+Starting the run from all nodes at 0 V (uic) instead would have skipped the operating point, but
+it raised write_ratio from 0.43 to between 0.73 and 0.80 on two samples, so the first writes
+depend on the cells' starting state. That start was not adopted, and the dependence is not
+understood yet.
