@@ -74,3 +74,25 @@ march: benches/march_stim.sp
 # block benches at the crossings of the specification's ranges, outside CI
 march_crossings:
 	tclsh benches/march_crossings.tcl build/march/crossings
+
+# Single-cell strikes at ss, -40 C, 1.4 V and 1.62 V, outside CI: the critical charge of every
+# storage node by bisection, and 0.7 pC at five times after a write. Three runs at once.
+.PHONY: critical_charge strike_time_sweep
+
+critical_charge:
+	rm -rf build/qcrit/lv build/qcrit/fast
+	tclsh scripts/qcrit.tcl qcrit build/qcrit
+
+strike_time_sweep:
+	rm -rf build/sweep/lv build/sweep/fast
+	tclsh scripts/qcrit.tcl sweep build/sweep
+
+# Mismatch runs outside CI on the column slice (about 1.4 GB and 40 s a sample): the fast-mode
+# write ratio at ss and sf, -40 C, 1.62 V on 40 samples, and mismatch_lv on 200 samples.
+.PHONY: write_fast_mismatch mismatch_200
+
+write_fast_mismatch:
+	signoff sim benches/mismatch_fast_signoff.toml mismatch_fast -j 3 --out build/write_fast_mismatch
+
+mismatch_200:
+	signoff sim benches/mismatch_200_signoff.toml mismatch_lv --corner ss --samples 200 -j 3 --out build/mismatch_200

@@ -1,10 +1,10 @@
-* Shared body of the mismatch benches: slice, short pattern, split at SAE and the amplifier's offset
+* Shared body of the mismatch benches: slice, short pattern, split at SAE and an amplifier offset probe
 
 .include $ROOT/cells/column.sp
 .include $ROOT/cells/timing.sp
 .include $ROOT/cells/batstore_ctrl.sp
-.include $ROOT/benches/slice_loads.sp
 .include $ROOT/benches/mismatch_slice.sp
+.include $ROOT/benches/mismatch_probe.sp
 
 .param tr = 100p
 
@@ -72,29 +72,54 @@ CQ0 Q0 VSS 20f
 .ic v(xdut.xcol0.xcell15.Q)={vdd} v(xdut.xcol0.xcell15.QB)=0 v(xdut.xcol0.xcell15.Q2)={vdd} v(xdut.xcol0.xcell15.QB2)=0
 + v(xdut.xcol0.xcell15.QP)=0 v(xdut.xcol0.xcell15.QPB)={vdd} v(xdut.xcol0.xcell15.QN)=0 v(xdut.xcol0.xcell15.QNB)={vdd}
 
-.option klu
+* The other cells of column 0 get a starting state too. Without it, gmin stepping took about
+* 1,800 iterations on one draw and left cell 14 balanced near mid-rail; with it that draw
+* needed 70. Some draws still fall back on gmin stepping.
+.nodeset v(xdut.xcol0.xcell1.Q)={vdd} v(xdut.xcol0.xcell1.QB)=0 v(xdut.xcol0.xcell1.Q2)={vdd} v(xdut.xcol0.xcell1.QB2)=0
+.nodeset v(xdut.xcol0.xcell2.Q)=0 v(xdut.xcol0.xcell2.QB)={vdd} v(xdut.xcol0.xcell2.Q2)=0 v(xdut.xcol0.xcell2.QB2)={vdd}
+.nodeset v(xdut.xcol0.xcell3.Q)={vdd} v(xdut.xcol0.xcell3.QB)=0 v(xdut.xcol0.xcell3.Q2)={vdd} v(xdut.xcol0.xcell3.QB2)=0
+.nodeset v(xdut.xcol0.xcell4.Q)=0 v(xdut.xcol0.xcell4.QB)={vdd} v(xdut.xcol0.xcell4.Q2)=0 v(xdut.xcol0.xcell4.QB2)={vdd}
+.nodeset v(xdut.xcol0.xcell5.Q)={vdd} v(xdut.xcol0.xcell5.QB)=0 v(xdut.xcol0.xcell5.Q2)={vdd} v(xdut.xcol0.xcell5.QB2)=0
+.nodeset v(xdut.xcol0.xcell6.Q)=0 v(xdut.xcol0.xcell6.QB)={vdd} v(xdut.xcol0.xcell6.Q2)=0 v(xdut.xcol0.xcell6.QB2)={vdd}
+.nodeset v(xdut.xcol0.xcell7.Q)={vdd} v(xdut.xcol0.xcell7.QB)=0 v(xdut.xcol0.xcell7.Q2)={vdd} v(xdut.xcol0.xcell7.QB2)=0
+.nodeset v(xdut.xcol0.xcell8.Q)=0 v(xdut.xcol0.xcell8.QB)={vdd} v(xdut.xcol0.xcell8.Q2)=0 v(xdut.xcol0.xcell8.QB2)={vdd}
+.nodeset v(xdut.xcol0.xcell9.Q)={vdd} v(xdut.xcol0.xcell9.QB)=0 v(xdut.xcol0.xcell9.Q2)={vdd} v(xdut.xcol0.xcell9.QB2)=0
+.nodeset v(xdut.xcol0.xcell10.Q)=0 v(xdut.xcol0.xcell10.QB)={vdd} v(xdut.xcol0.xcell10.Q2)=0 v(xdut.xcol0.xcell10.QB2)={vdd}
+.nodeset v(xdut.xcol0.xcell11.Q)={vdd} v(xdut.xcol0.xcell11.QB)=0 v(xdut.xcol0.xcell11.Q2)={vdd} v(xdut.xcol0.xcell11.QB2)=0
+.nodeset v(xdut.xcol0.xcell12.Q)=0 v(xdut.xcol0.xcell12.QB)={vdd} v(xdut.xcol0.xcell12.Q2)=0 v(xdut.xcol0.xcell12.QB2)={vdd}
+.nodeset v(xdut.xcol0.xcell13.Q)={vdd} v(xdut.xcol0.xcell13.QB)=0 v(xdut.xcol0.xcell13.Q2)={vdd} v(xdut.xcol0.xcell13.QB2)=0
+.nodeset v(xdut.xcol0.xcell14.Q)=0 v(xdut.xcol0.xcell14.QB)={vdd} v(xdut.xcol0.xcell14.Q2)=0 v(xdut.xcol0.xcell14.QB2)={vdd}
+
+* Device bypass skips the model evaluation of transistors whose terminals have not moved. It
+* took 45% off the transient and moved write_ratio by 0.4% on a sample at ss, 1.4 V.
+.option klu bypass=1
 .csparam t_stop = {4.5*T}
-.csparam t_first_read = {2.5*T}
 .csparam supply = {vdd}
 
 .control
 set num_threads=1
 save v(CLK) v(xdut.CK0) v(xdut.CK15) v(xdut.SAE) v(xdut.BL0) v(xdut.BLB0) v(xdut.xcol0.xcell0.Q) v(xdut.xcol0.xcell0.QB) v(xdut.xcol0.xcell15.Q) v(xdut.xcol0.xcell15.QB)
-+ @m.xdut.xcol0.xsa.xninp.msky130_fd_pr__nfet_01v8[vth] @m.xdut.xcol0.xsa.xninm.msky130_fd_pr__nfet_01v8[vth]
-tran 100p $&t_stop 0 1n
++ v(probe_decision) v(probe_one) v(probe_zero)
+tran 100p $&t_stop 0 5n
 rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata mismatch.dat v(CLK) v(xdut.CK0) v(xdut.CK15) v(xdut.SAE) v(xdut.BL0) v(xdut.BLB0) v(xdut.xcol0.xcell0.Q) v(xdut.xcol0.xcell0.QB) v(xdut.xcol0.xcell15.Q) v(xdut.xcol0.xcell15.QB)
 
-* Offset of column 0's own amplifier, taken as the threshold difference of its input pair as
-* the first read's SAE rises. This is the first-order offset of a latch with a large input pair;
-* the latch devices' own mismatch, divided by the pair's gain, is left out.
-let half = 0.5*supply
-meas tran sense_on when v(xdut.SAE)=$&half rise=1 td=$&t_first_read
-meas tran threshold_bl find @m.xdut.xcol0.xsa.xninp.msky130_fd_pr__nfet_01v8[vth] at=$&sense_on
-meas tran threshold_blb find @m.xdut.xcol0.xsa.xninm.msky130_fd_pr__nfet_01v8[vth] at=$&sense_on
-let difference = threshold_bl - threshold_blb
-echo "pair_threshold_difference" > offset.dat
-echo "$&difference" >> offset.dat
+* Probe results. A failed measure keeps the old value, so each starts from a value that the
+* post rejects.
+let check_one = 9
+let check_zero = 9
+let offset_one = 9
+let offset_zero = 9
+meas tran check_one find v(probe_decision) at=$&probe_check_one_at
+meas tran check_zero find v(probe_decision) at=$&probe_check_zero_at
+meas tran offset_one find v(probe_one) at=$&probe_done
+meas tran offset_zero find v(probe_zero) at=$&probe_done
+echo "sense_amp_probe" > offset.dat
+echo "search_range $&probe_range" >> offset.dat
+echo "check_one $&check_one" >> offset.dat
+echo "check_zero $&check_zero" >> offset.dat
+echo "offset_one $&offset_one" >> offset.dat
+echo "offset_zero $&offset_zero" >> offset.dat
 .endc

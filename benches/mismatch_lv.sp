@@ -1,4 +1,4 @@
-batstore slice, low-voltage mode, 30 ns cycles: column 0 split at SAE, sense-amplifier offset and write flips
+batstore slice, low-voltage mode, 30 ns cycles: column 0 split at SAE, probe amplifier offsets and write flips
 .param T = 30n
 .param mode_level = {vdd}
 .include $ROOT/benches/mismatch_body.sp

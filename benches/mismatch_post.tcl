@@ -39,18 +39,39 @@ proc difference {a b} {
     return $result
 }
 
-# Offset of column 0's sense amplifier, from a file whose second line holds the threshold
-# of the BL input device minus that of the BLB input device, in V, at the first read's SAE.
-# A positive difference makes the amplifier need BL above BLB to read a one.
-proc offset {path vdd} {
+# Offsets of the probe amplifier, from the deck's offset file: a header line, then one name and
+# value a line. offset_one is the split BL - BLB above which it reads a one with BL at VDD, and
+# offset_zero the split BLB - BL above which it reads a zero with BLB at VDD, in V. check_one
+# and check_zero are its decisions (+1 one, -1 zero) on splits of 300 mV each way, which show
+# that it was running. A split at the end of the search range means the search ran out.
+proc offsets {path} {
     if {![file readable $path]} { fail "no offset file $path" }
     set handle [open $path r]
     set lines [split [string trim [read $handle]] "\n"]
     close $handle
-    if {[llength $lines] != 2 || [lindex $lines 0] ne "pair_threshold_difference"} { fail "offset file $path is not a header and one value" }
-    set value [string trim [lindex $lines 1]]
-    if {![string is double -strict $value] || abs($value) > 0.5 * $vdd} { fail "bad offset '$value' in $path" }
-    return $value
+    if {[lindex $lines 0] ne "sense_amp_probe"} { fail "offset file $path has no sense_amp_probe header" }
+    set names {search_range check_one check_zero offset_one offset_zero}
+    set values {}
+    foreach line [lrange $lines 1 end] {
+        if {![regexp {^(\S+)\s+(\S+)$} [string trim $line] -> name value]} { fail "unreadable line '$line' in $path" }
+        if {$name ni $names || [dict exists $values $name]} { fail "unexpected or repeated '$name' in $path" }
+        if {![string is double -strict $value]} { fail "bad $name '$value' in $path" }
+        dict set values $name $value
+    }
+    foreach name $names {
+        if {![dict exists $values $name]} { fail "no $name in $path" }
+    }
+    set range [dict get $values search_range]
+    if {$range <= 0 || $range > 1} { fail "bad search range $range in $path" }
+    set check_one [dict get $values check_one]
+    set check_zero [dict get $values check_zero]
+    if {$check_one < 0.9 || $check_one > 1.1 || $check_zero > -0.9 || $check_zero < -1.1} {
+        fail "the probe did not decide both ways on 300 mV splits ($check_one, $check_zero)"
+    }
+    foreach name {offset_one offset_zero} {
+        if {abs([dict get $values $name]) >= $range - 0.002} { fail "$name [dict get $values $name] is at the end of the search range" }
+    }
+    return [list [dict get $values offset_one] [dict get $values offset_zero]]
 }
 
 # clock edges by count, so the period is not needed
@@ -77,8 +98,8 @@ proc windows {waves vdd} {
     return $result
 }
 
-# worst read margin: split at SAE past the threshold that works against the value read
-proc margin {waves vdd offset} {
+# worst read margin: split at SAE past the probe's offset for the value read
+proc margin {waves vdd offset_one offset_zero} {
     set times [column $waves time]
     set sae [column $waves xdut.sae]
     set split [difference [column $waves xdut.bl0] [column $waves xdut.blb0]]
@@ -88,7 +109,7 @@ proc margin {waves vdd offset} {
         set rise [lindex [crossings $times $sae [expr {$vdd / 2.0}] rise $edge $next] 0]
         if {$rise eq ""} { fail "no SAE in the read of cycle $k" }
         set level [sample $times $split $rise]
-        set value [expr {$bit ? $level - $offset : $offset - $level}]
+        set value [expr {$bit ? $level - $offset_one : -$level - $offset_zero}]
         if {$worst eq "" || $value < $worst} { set worst $value }
     }
     if {$worst eq ""} { fail "no read in the pattern" }
@@ -145,9 +166,9 @@ if {[info script] eq $argv0} {
     if {$offsets eq ""} { set offsets [file join [file dirname $path] offset.dat] }
     if {[catch {waves::read $path} waves]} { fail $waves }
     set ratio [write_ratio $waves $vdd]
-    set threshold [offset $offsets $vdd]
-    set margin [margin $waves $vdd $threshold]
-    puts stderr [format "mismatch_post: sense amplifier offset %.2f mV" [expr {$threshold * 1e3}]]
+    lassign [offsets $offsets] offset_one offset_zero
+    set margin [margin $waves $vdd $offset_one $offset_zero]
+    puts stderr [format "mismatch_post: probe offsets %.2f mV for a one, %.2f mV for a zero" [expr {$offset_one * 1e3}] [expr {$offset_zero * 1e3}]]
     puts [format "write_ratio = %.4f" $ratio]
     puts [format "margin_mv = %.2f" [expr {$margin * 1e3}]]
 }

@@ -1,4 +1,4 @@
-* batstore slice: control, timing, decoder and column 0 in full, the other columns as device loads
+* batstore slice: control, timing, decoder and column 0 in full, the other columns as lumped loads
 
 .subckt mismatch_slice CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 MODE RST_N Q0 VDD VSS
 
@@ -85,10 +85,31 @@ CWEP WEP VSS 15.6f
 CSAE SAE VSS 15.6f
 CRSTB RSTB VSS 15.6f
 
-* columns 1 to 15 as the loads that they put on the column controls, rows 0 and 15 and the data
-xperiphery PRE_N WEP SAE RSTB VDD VSS slice_periphery
-xrowload0 CK0 CKB0 VDD VSS slice_rowload
-xrowload15 CK15 CKB15 VDD VSS slice_rowload
-xdataloads DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15 VSS slice_data_loads
+* Columns 1 to 15 as the charge that their gates and diffusions draw on a full swing at ss,
+* -40 C and 1.4 V (3% more at 1.62 V). Capacitors stand in for the device loads of
+* slice_loads.sp, because those devices only cost solver time here.
+CROW0 CK0 VSS 64f
+CROWB0 CKB0 VSS 10f
+CROW15 CK15 VSS 64f
+CROWB15 CKB15 VSS 10f
+CPERI_PRE PRE_N VSS 37f
+CPERI_WEP WEP VSS 70f
+CPERI_SAE SAE VSS 57f
+CPERI_RST RSTB VSS 36f
+CDIN1 DIN1 VSS 2.8f
+CDIN2 DIN2 VSS 2.8f
+CDIN3 DIN3 VSS 2.8f
+CDIN4 DIN4 VSS 2.8f
+CDIN5 DIN5 VSS 2.8f
+CDIN6 DIN6 VSS 2.8f
+CDIN7 DIN7 VSS 2.8f
+CDIN8 DIN8 VSS 2.8f
+CDIN9 DIN9 VSS 2.8f
+CDIN10 DIN10 VSS 2.8f
+CDIN11 DIN11 VSS 2.8f
+CDIN12 DIN12 VSS 2.8f
+CDIN13 DIN13 VSS 2.8f
+CDIN14 DIN14 VSS 2.8f
+CDIN15 DIN15 VSS 2.8f
 
 .ends mismatch_slice

@@ -60,14 +60,14 @@ lappend text ""
 set n [seu::count]
 lappend text {*}[stimulus::inputs $seu::cycles seu::value]
 
-# Each trigger sits past the end of the run until the schedule moves it, and each strike goes
-# through a 0 V source so that the run records its current (positive out of the struck node).
+# Each trigger stays low until the deck moves its step, and each strike goes through a 0 V
+# source so that the run records its current (positive out of the struck node).
 lappend text "* strikes"
 set index 0
 set rows {}
 foreach strike [seu::strikes] {
     lassign $strike k row node when direction
-    lappend text "Vtrig$index trig$index 0 PULSE(0 1 1 1p 1p 1 2)"
+    lappend text "Vtrig$index trig$index 0 PWL(0 0 1 0)"
     lappend text "Vhit$index [struck_node $row $node] hit$index 0"
     lappend text "xhit$index hit$index trig$index strike_$direction"
     if {$row ni $rows} { lappend rows $row }
@@ -75,13 +75,13 @@ foreach strike [seu::strikes] {
 }
 lappend text ""
 
-# saved nodes: column 0's output, the accessed rows' word lines, the strike currents and every storage node
+# saved nodes: column 0's bitlines and output, the accessed rows' word lines, the strike currents and every storage node
 # of the struck cells
 set saved {v(CLK)}
 foreach row [lsort -integer [lsort -unique [concat $rows [lmap c $seu::cycles {lindex $c 1}]]]] {
     lappend saved "v(xdut.CK$row)" "v(xdut.CKB$row)"
 }
-lappend saved "v(Q0)"
+lappend saved "v(xdut.BL0)" "v(xdut.BLB0)" "v(Q0)"
 for {set index 0} {$index < [llength [seu::strikes]]} {incr index} { lappend saved "i(Vhit$index)" }
 foreach row [lsort -integer $rows] {
     foreach node [concat $seu::core_nodes $seu::section_nodes] {
@@ -94,11 +94,17 @@ lappend text ".csparam t_stop = {t_stop}"
 lappend text ".csparam max_step = {max_step}"
 lappend text ".csparam period = {T}"
 lappend text ".csparam supply = {vdd}"
+lappend text ".csparam comb_span = {comb_span}"
+lappend text ".csparam comb_step = {comb_step}"
 lappend text ""
 
-# A strike-free pass over the first cycles finds each row's CK delays from its clock edge. The
-# struck pass then runs with each strike's step on a breakpoint at its scheduled time, so the
-# solver can take long steps in idle time and still start every strike where the schedule puts it.
+# A strike-free pass over the first cycles finds each row's CK delays from its clock edge, which
+# place a comb of trigger corners around every strike's expected start. The struck pass then
+# pauses as the struck cycle's CK crosses its reference level, measures that crossing and moves
+# the trigger's step there. A PWL source registers its next corner only as the solver passes its
+# last one, so the comb carries the moved step onto a breakpoint, the idle time keeps its long
+# steps and every strike starts where its CK puts it. Vectors made with let belong to the plot
+# of their run, so the struck run makes its own levels.
 set first [first_accesses]
 set prefix [expr {[tcl::mathfunc::max {*}[dict values $first]] + 2}]
 lappend text ".control"
@@ -117,14 +123,55 @@ dict for {access k} $first {
     lappend text "let fall_$access = fall_at_$access - from"
     lappend text "let rise_$access = rise_at_$access - from"
 }
+
+lappend text "let corners = floor(comb_span/comb_step) + 1"
+lappend text "let corner = vector(2*corners)"
+lappend text "let odd = corner - 2*floor(corner/2)"
 set index 0
 foreach strike [seu::strikes] {
     lassign $strike k row node when
     lappend text [schedule $index $k $when $first]
-    lappend text "alter @vtrig$index\[pulse\] = \[ 0 1 \$&start 1p 1p 1 2 \]"
+    lappend text "let comb = (1 - odd)*(start - comb_span/2 + floor(corner/2)*comb_step)"
+    lappend text "alter @vtrig$index\[pwl\] = comb"
     incr index
 }
-lappend text "tran 50p \$&t_stop 0 \$&max_step"
+
+set index 0
+set command "tran 50p \$&t_stop 0 \$&max_step"
+foreach strike [seu::strikes] {
+    lassign $strike k row node when
+    lassign [lindex $seu::cycles $k] op accessed
+    set edge "[expr {$k + 1}]*period"
+    set wordline "v(xdut.ck$accessed)"
+    lappend text "let edge = $edge"
+    lappend text "stop when time > \$&edge"
+    lappend text $command
+    if {$command ne "resume"} {
+        lappend text "let low = 0.1*supply"
+        lappend text "let half = 0.5*supply"
+        lappend text "let edge = $edge"
+    }
+    set command resume
+    lappend text "delete all"
+    lappend text "stop when $wordline > \$&half"
+    lappend text resume
+    lappend text "delete all"
+    if {$when eq "during"} {
+        lappend text "meas tran reference$index when $wordline=\$&half rise=1 from=\$&edge"
+        lappend text "let start = reference$index + $seu::during_delay"
+    } else {
+        lappend text "stop when $wordline < \$&low"
+        lappend text resume
+        lappend text "delete all"
+        lappend text "meas tran reference$index when $wordline=\$&low fall=1 from=\$&edge"
+        set delay [expr {$when eq "after" ? $seu::after_delay : "period"}]
+        lappend text "let start = reference$index + $delay"
+    }
+    lappend text "let finish = start + 1p"
+    lappend text "alter @vtrig$index\[pwl\] = \[ 0 0 \$&start 0 \$&finish 1 \]"
+    incr index
+}
+lappend text resume
 lappend text "rusage all"
 lappend text "set wr_singlescale"
 lappend text "set wr_vecnames"

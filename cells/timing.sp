@@ -151,7 +151,22 @@ XNPRE3 PRE2 PRE1_N VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.40
 XPPRE4 PRE_N PRE2 VDD VDD sky130_fd_pr__pfet_01v8 w=12.0 l=0.15 ad=3.24 as=3.24 pd=24.54 ps=24.54 $ 16 precharge cells and RBL
 XNPRE4 PRE_N PRE2 VSS VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.62 as=1.62 pd=12.54 ps=12.54
 
-* SAE on reads, from RBL low until precharge
+* read-armed latch, ARM_N = not(RST_N and (ARM or ACC and RWL_LOW))
+* The latch is set when the access latch rises while the replica wordline is still low, and only
+* reset clears it. RWL_LOW returns only after ACC has fallen, so a reset inside an access leaves
+* the latch clear until the next access, and SAE cannot fire again on bitlines that are still split.
+XNARMRST ARM_N RST_N ARMM VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.14 pd=2.54 ps=2.28 $ three in series set the latch within the wordline delay
+XNARMACC ARMM ACC ARMS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.14 as=0.14 pd=2.28 ps=2.28 $ three in series set the latch within the wordline delay
+XNARMRWL ARMS RWL_LOW VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.14 as=0.27 pd=2.28 ps=2.54 $ three in series set the latch within the wordline delay
+XNARMHOLD ARMM ARM VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0588 as=0.1134 pd=1.12 ps=1.38 $ minimum, holds the state only
+XPARMRST ARM_N RST_N VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54 $ clears the latch and cuts SAE2 early in a short pulse
+XPARMHOLD ARMP ARM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0588 as=0.1134 pd=1.12 ps=1.38 $ minimum, holds the state only
+XPARMACC ARM_N ACC ARMP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.0588 pd=1.38 ps=1.12 $ minimum, holds the state only
+XPARMRWL ARM_N RWL_LOW ARMP VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.0588 pd=1.38 ps=1.12 $ minimum, holds the state only
+XPARM ARM ARM_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22 $ minimum, drives the two hold gates
+XNARM ARM ARM_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38 $ minimum, drives the two hold gates
+
+* SAE on reads, from RBL low until precharge, while the read-armed latch is set
 XPRDOK1 RDOKM WE VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.14 pd=2.54 ps=2.28
 XPRDOK2 READ_OK RST RDOKM VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.14 as=0.27 pd=2.28 ps=2.54
 XNRDOK1 READ_OK WE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
@@ -162,10 +177,18 @@ XPSAE3 SAE1_N READ_OK VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.
 XNSAE1 SAE1_N DONE SAEM1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.21 pd=3.54 ps=3.28
 XNSAE2 SAEM1 PRE_N SAEM2 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.21 as=0.21 pd=3.28 ps=3.28
 XNSAE3 SAEM2 READ_OK VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.21 as=0.405 pd=3.28 ps=3.54
-XPSAE4 SAE2 SAE1_N VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
+XPSAEARM SAEP2 ARM_N VDD VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.62 as=0.84 pd=12.54 ps=12.28 $ twice the single device, in series with XPSAE4
+XPSAE4 SAE2 SAE1_N SAEP2 VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=0.84 as=1.62 pd=12.28 ps=12.54 $ twice the single device, in series with XPSAEARM
 XNSAE4 SAE2 SAE1_N VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54
+XNSAEARM SAE2 ARM_N VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54 $ as strong as XNSAE4
+
+* Reset also cuts SAE here, two stages from RST_N. A sense amplifier needs about 0.3 ns after SAE
+* falls to let go of OUT and OUTB, and the output latches set again from a decision that is still
+* held when their own reset ends, so SAE must be down early in a 0.5 ns pulse.
 XPSAE5 SAE3_N SAE2 VDD VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.62 as=1.62 pd=12.54 ps=12.54
-XNSAE5 SAE3_N SAE2 VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
+XNSAE5 SAE3_N SAE2 SAEM3 VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.62 as=0.84 pd=12.54 ps=12.28 $ twice the single device, in series with XNSAECUT
+XNSAECUT SAEM3 RST_N VSS VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=0.84 as=1.62 pd=12.28 ps=12.54 $ twice the single device, in series with XNSAE5
+XPSAECUT SAE3_N RST_N VDD VDD sky130_fd_pr__pfet_01v8 w=12.0 l=0.15 ad=3.24 as=3.24 pd=24.54 ps=24.54 $ overcomes the NMOS stack while RST_N is still falling
 XPSAE6 SAE SAE3_N VDD VDD sky130_fd_pr__pfet_01v8 w=16.0 l=0.15 ad=4.32 as=4.32 pd=32.54 ps=32.54 $ 16 sense amplifiers
 XNSAE6 SAE SAE3_N VSS VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.15 ad=2.16 as=2.16 pd=16.54 ps=16.54
 

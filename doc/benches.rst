@@ -34,25 +34,34 @@ its test in tests/.
      - slice: column 0 in full, the other columns as device loads on rows 0 and 15 and the column controls
      - writes and reads both values in rows 0 and 15 with 30 ns cycles in low-voltage mode
      - margin_mv, write_ratio
+   * - reset_fast
+     - the strike benches' slice
+     - writes a one into word 9 and reads it, then reads it with RST_N low for 0.5 ns from 0.2 ns
+       after SAE, writes it with RST_N low for 0.5 ns inside the write, and reads it once more;
+       the pulses are placed at pauses of the run, like the strikes
+     - reset_errors
    * - standby
      - whole macro
      - writes several words, stops the clock and averages the supply current
      - istb_ua
 
 Strikes are scheduled by the deck. A strike-free pass over the first nine cycles measures each
-row's CK delays from its clock edge for a write and for a read, and the struck pass then starts
-each strike from a PULSE step that sits on a solver breakpoint. The post checks every onset
-against the struck pass's own CK edges within 10 ps. Section nodes are struck one period after
-the write only, because 0.1 ns after CK falls both nodes of a section still sit at their access
-level, so neither is yet 0.3 V beyond its partner.
+row's CK delays from its clock edge for a write and for a read, which places a comb of trigger
+corners every 25 ps around each strike's expected start. The struck pass pauses as the struck
+cycle's own CK crosses its reference level, measures the crossing and moves the trigger's step
+there, so the step sits on a solver breakpoint. The post checks every onset against the struck
+pass's own CK edges within 10 ps. Section nodes are struck one period after the write only,
+because 0.1 ns after CK falls both nodes of a section still sit at their access level, so
+neither is yet 0.3 V beyond its partner.
 
 What the benches leave out: the slices replace cells and periphery that the bench never reads by
 lumped device loads (gates and diffusions of the same sizes, benches/slice_loads.sp), so only
 column 0's output is read in the strike and mismatch benches. With the stub columns of rows 0
 and 15 in place, a mismatch sample spent 130 to 510 s, most of it finding the operating point;
-with the loads it takes about 80 s and gave the same write ratio and split within 2% on two
+with the loads it took about 80 s and gave the same write ratio and split within 2% on two
 samples (build/lead/mm_lump, schematic). The strike benches in CI cover the specification's four binding nodes;
 Q2, QB2, QPB and QN are struck only by the single-cell bench outside CI.
-mismatch_lv takes the sense amplifier's offset as the threshold difference of column 0's input
-pair as the first read's SAE rises. That is the first-order offset of a latch with a large
-input pair; the latch devices' own mismatch is left out.
+mismatch_lv and mismatch_fast measure the sense amplifier's offset on a second amplifier with
+its own draw, which the deck fires sixteen times during the pattern in a search for each read
+polarity. It includes the whole amplifier's mismatch but not column 0's own draw, and it is
+known to 10 to 20 mV (doc/records.rst, Mismatch benches with a measured amplifier offset).

@@ -124,3 +124,71 @@ Second review
      - seu benches strike CK and CKB of a hold row during a write of opposite data and count
        the row in bits_lost (exist; at tt, 1.62 V the struck CK moved 0.16 V and no bit was lost,
        the rows are pending).
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 11
+     - A strike on Q of a cell holding a one drives Q below ground, and the single set device
+       P1 then pulls QPB low and inverts the p-section until the next access. A fourth strike on
+       one cell lost the bit at -40 C.
+     - high
+     - Each set device is a stack of two, gated by the two core nodes of one value. The replica
+       section devices in the timing block have the same stacks.
+     - benches/blocks/bitcell.sp, 48 strikes at three corners with no section inverted
+       (recorded); seu_fast with every case on a freshly written cell and the project's
+       seu_sequence_fast row (exist, CI).
+   * - 12
+     - seu_lv run to its end overruns CI.
+     - medium
+     - Strikes are placed on solver breakpoints from the struck cycle's own CK, so idle time
+       takes long steps; each bench run's time is printed by .ci/run.
+     - seu_fast now runs in 9 to 11 minutes a corner with onsets within about 1 ps (exists).
+       seu_lv still does not finish, because its operating point leaves column 0's cells in
+       mixed states and the transient needs about 35 iterations a point (pending).
+   * - 13
+     - A section node in hold cannot reach the start level that the landing check asked of it.
+     - medium
+     - A section node is judged against its partner, at least 0.3 V on its own side.
+     - tests/seu_post_test.tcl, with cases at 0.25 V and 0.35 V on both sections (exists).
+   * - 14
+     - A short RST_N pulse inside a read lets SAE fire again on the split bitlines, so Q holds
+       the word.
+     - high
+     - A read-armed latch, set at the start of an access and cleared by reset, gates SAE.
+     - reset_fast on the slice at every corner, with a 0.5 ns RST_N pulse inside a read and
+       one inside a write (row reset_pulse, CI).
+   * - 15
+     - The strike during a read hit a low node, whose access device stays off.
+     - medium
+     - The case strikes a high Q of another row that faces the read's high bitline.
+     - seu_fast's read_errors at every corner (exists, CI).
+   * - 16
+     - The trapezoidal rule rings in i(Vddm) after each access, and on a struck node held below
+       ground.
+     - low
+     - The macro benches keep the trapezoidal rule, whose access and current figures are the
+       pessimistic ones; the strike figures were compared with Gear at one corner.
+     - doc/records.rst, "Trapezoidal rule against Gear" (recorded).
+   * - 17
+     - The CI pattern reads only words 0, 5 and 15, so thirteen decoder outputs are never read.
+     - medium
+     - A march over all 16 words with address-dependent data.
+     - make march, recorded at tt, ss 1.62 V and ss 1.4 V (exists, outside CI).
+   * - 18
+     - A flipping write leaves the high bitline discharged by the cell's old low nodes, so the
+       new high node ends the pulse at 0.7 V and a strike 0.1 ns after CK falls starts outside
+       its band.
+     - high
+     - The write driver also pulls the other bitline up during WEP.
+     - seu_fast's start-level check at every corner; doc/failures/write_high_bitline.rst
+       (exist, CI).

@@ -334,3 +334,616 @@ seu_lv/ss_vdd_1.4.
      - did not finish within its 5-minute limit
 
 sf and fs at -40 C lost the same bit as ss. Each seu_fast run took 505 to 640 s.
+
+Trapezoidal rule against Gear
+-----------------------------
+
+The trapezoidal rule rings in the supply current after fast edges, with the sign of i(Vddm)
+flipping from one time point to the next. We ran macro_fast at tt both ways
+(``signoff sim`` of a copy of the configuration with ``[spice] options = "method=gear"``, run
+folders build/time/macro_fast_tt and build/time/gear_tt, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - access_ns
+     - idd_ma
+     - time points
+     - transient
+   * - trapezoidal, 1.8 V
+     - 2.1653
+     - 0.36021
+     - 1,297
+     - 274 s
+   * - Gear, 1.8 V
+     - 2.0955
+     - 0.34973
+     - 1,747
+     - 390 s
+   * - trapezoidal, 1.62 V
+     - 2.6889
+     - 0.32122
+     - 1,277
+     - 276 s
+   * - Gear, 1.62 V
+     - 2.5671
+     - 0.31460
+     - 1,713
+     - 442 s
+
+Gear gives an access time 3 to 5% shorter and a supply current 2 to 3% lower, and takes 40 to
+60% longer. Both trapezoidal figures err on the pessimistic side and sit far from their limits
+(8 ns and 0.6 mA), and the ringing averages out in a mean current, so the macro benches keep the
+trapezoidal rule. A 1 ns maximum step in place of 200 ps (build/time/step_tt) cut the transient by
+20% but moved idd_ma by up to 5%, away from the Gear figure, so the step stays at 200 ps.
+
+The strike benches are different. With the trapezoidal rule, a struck core node held below ground
+by its junction swings between -1.0 V and +0.76 V on alternate points for about a nanosecond
+after the strike (seu_fast at ss, -40 C, 1.62 V, build/seu/fast_ss), and with Gear the same node
+climbs back smoothly (build/seu/gear_ss, a copy of the deck with ``.option method=gear``). Both
+runs gave the same figures: 23 of 23 strikes landed, no bit lost, core recovery 1.56 ns, and two
+section nodes not back within their window. Gear took 946 s against 622 s. The CI strike benches
+keep the trapezoidal rule for their run time, and the judged figures were checked against Gear at
+that one corner only.
+
+Critical charge and strike times of one cell
+--------------------------------------------
+
+These runs strike one bit cell with its own kit drivers, precharge and write driver, loaded like
+a row and a column of the macro (``benches/blocks/qcrit_body.sp``, the same circuit as
+``benches/blocks/bitcell.sp``). Each run writes the complement, then the bit, strikes one storage
+node a set time after the write's CK falls through 10% of VDD, and then reads the cell one
+period after the write's access (two periods when the strike itself comes one period after).
+The strike is the double exponential of ``benches/strike.sp``, scaled by the height of its
+trigger step, so a scale of 1 is 0.70 pC. Every node is struck at its reverse-biased drain: a
+core node takes outgoing charge when it is high and incoming charge when it is low, the
+p-section nodes always take incoming and the n-section nodes outgoing charge.
+
+A bit counts as lost when any of Q, Q2, QB and QB2 ends less than VDD/4 on its stored side of
+VDD/2, sampled 3 ns after the read's CK falls. The bench has no sense amplifier, so this is the
+single-cell rule (the core after the access that follows), not a read through the column.
+
+Both targets run from the repository root, three ngspice runs at a time with one thread each.
+All figures are from the schematic with estimated wire loads, at ss and -40 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode
+     - supply
+     - period
+     - CK pulse
+     - WEP wait
+   * - low-voltage
+     - 1.4 V
+     - 100 ns
+     - 5.9 ns
+     - 1.67 ns
+   * - fast
+     - 1.62 V
+     - 20 ns
+     - 2.24 ns
+     - 0.9 ns
+
+Critical charge
+~~~~~~~~~~~~~~~
+
+``make critical_charge`` (``scripts/qcrit.tcl qcrit build/qcrit``, deck
+``benches/blocks/qcrit.sp``) runs one ngspice process for each node, stored bit, corner and
+strike time, in build/qcrit/CORNER/TIME/NODE_BIT/. Each process makes a strike-free pass first,
+which must keep the bit and gives the CK fall that the strike is placed from. It then strikes at
+the cap (20 pC) and stops there if the bit is kept, strikes at 0.70 pC, and bisects
+geometrically for 8 steps between 0.70 pC and 20 pC, which brackets the critical charge within
+1.3%. Had 0.70 pC flipped the cell, the bisection would have gone down to 0.07 pC instead. The
+script checks that every step ran to its end, sat within 5 ps of its scheduled onset and was
+struck at the scale that the schedule calls for. The table gives the smallest charge that
+flipped the cell, in pC (the table in build/qcrit/table.txt also gives the largest that did not).
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - stored Q
+     - node level, strike
+     - 1.4 V, 0.1 ns
+     - 1.4 V, 100 ns
+     - 1.62 V, 0.1 ns
+     - 1.62 V, 20 ns
+   * - Q
+     - 1
+     - high, out
+     - 14.99
+     - > 20
+     - > 20
+     - > 20
+   * - Q
+     - 0
+     - low, in
+     - > 20
+     - > 20
+     - > 20
+     - > 20
+   * - QB
+     - 1
+     - low, in
+     - > 20
+     - > 20
+     - > 20
+     - > 20
+   * - QB
+     - 0
+     - high, out
+     - 14.99
+     - > 20
+     - > 20
+     - > 20
+   * - Q2
+     - 1
+     - high, out
+     - 11.69
+     - 16.65
+     - 18.01
+     - > 20
+   * - Q2
+     - 0
+     - low, in
+     - > 20
+     - > 20
+     - > 20
+     - > 20
+   * - QB2
+     - 1
+     - low, in
+     - 4.05
+     - 4.05
+     - 4.55
+     - 4.55
+   * - QB2
+     - 0
+     - high, out
+     - 11.69
+     - 16.65
+     - 18.25
+     - > 20
+   * - QP, QPB
+     - 1 and 0
+     - either, in
+     - > 20
+     - > 20
+     - > 20
+     - > 20
+   * - QN, QNB
+     - 1 and 0
+     - either, out
+     - > 20
+     - > 20
+     - > 20
+     - > 20
+
+No node flips below 0.70 pC in any case, so there is no design finding. The lowest figure is
+4.05 pC at QB2 with Q = 1 (QB2 low, incoming charge) at 1.4 V, 5.8 times the specification's
+charge, and it is the same 0.1 ns and one period after the write. Every other core node needs at
+least 11.7 pC, and only when it is high. A core node struck while low held at 20 pC except QB2,
+and no section node flipped the cell at 20 pC, because a section set wrong by its own strike is
+set again from the core at the next access. The cell is harder one period after the write than
+0.1 ns after it, and harder at 1.62 V than at 1.4 V.
+
+These figures are from the write driver with its bitline pull-up stacks (cells/write_driver.sp
+as it stood for this run). A first run of the target was made while the write driver was being
+changed, and there the high core nodes flipped with less charge 0.1 ns after the write (6.75 pC
+for Q2 with Q = 1 at 1.4 V, 8.65 pC for Q with Q = 1), while QB2 with Q = 1 gave the same
+4.05 pC and 4.55 pC. The run in build/qcrit/check repeats the Q case at 1.4 V with the committed
+write driver, which has no pull-up stacks, and gives 8.65 pC again. The script now compares the
+cells and decks that it includes before and after its runs, and fails if any of them changed.
+The target took 10.3 minutes (64 processes, 3 at a time).
+
+Each low-voltage case repeated its strike-free pass with 19 ps steps, because ngspice stopped
+with "timestep too small" at the read's precharge corner (120 ns or 220 ns) on the 20 ps steps.
+All 32 low-voltage strike-free passes then finished, kept the bit and gave the same CK fall.
+
+Strike times
+~~~~~~~~~~~~
+
+``make strike_time_sweep`` (``scripts/qcrit.tcl sweep build/sweep``, deck
+``benches/blocks/sweep.sp``) strikes Q, QB, QP and QNB in both states with 0.70 pC at 0.1, 0.3, 1
+and 3 ns after the write's CK fall and one period after it, one ngspice process for each node,
+state and corner in build/sweep/CORNER/all/NODE_BIT/. Recovery is measured from the strike's
+onset to the read's CK. A core node has recovered once it stays within 10% of VDD of its rail. A
+section node is judged against its partner: it has recovered once its difference from the other
+node of its section stays within 10% of VDD of the same difference in the strike-free pass of
+that run. Every strike landed (driven at least 0.3 V beyond a rail within 1 ns). Each case's
+figures are in build/sweep/strikes.txt. The target took 3.7 minutes, and its figures did not
+change between a run before and a run after the write driver's last change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - supply
+     - strike after CK falls
+     - bits lost
+     - worst core recovery
+     - worst section recovery
+   * - 1.4 V
+     - 0.1 ns
+     - 0 of 8
+     - 1.84 ns (QB, Q = 0)
+     - not back within 93.6 ns (QP, Q = 0)
+   * - 1.4 V
+     - 0.3 ns
+     - 0 of 8
+     - 1.86 ns (QB, Q = 0)
+     - not back within 93.4 ns (QP, Q = 0)
+   * - 1.4 V
+     - 1 ns
+     - 0 of 8
+     - 1.90 ns (QB, Q = 0)
+     - not back within 92.7 ns (QP, Q = 0)
+   * - 1.4 V
+     - 3 ns
+     - 0 of 8
+     - 1.91 ns (QB, Q = 0)
+     - not back within 90.7 ns (QP, Q = 0)
+   * - 1.4 V
+     - 100 ns
+     - 0 of 8
+     - 2.01 ns (QB, Q = 0)
+     - not back within 93.7 ns (QP, Q = 0)
+   * - 1.62 V
+     - 0.1 ns
+     - 0 of 8
+     - 1.43 ns (QB, Q = 0)
+     - not back within 17.4 ns (QP, Q = 0)
+   * - 1.62 V
+     - 0.3 ns
+     - 0 of 8
+     - 1.46 ns (QB, Q = 0)
+     - not back within 17.2 ns (QP, Q = 0)
+   * - 1.62 V
+     - 1 ns
+     - 0 of 8
+     - 1.47 ns (QB, Q = 0)
+     - not back within 16.5 ns (QP, Q = 0)
+   * - 1.62 V
+     - 3 ns
+     - 0 of 8
+     - 1.51 ns (QB, Q = 0)
+     - not back within 14.5 ns (QP, Q = 0)
+   * - 1.62 V
+     - 20 ns
+     - 0 of 8
+     - 1.55 ns (QB, Q = 0)
+     - not back within 17.5 ns (QP, Q = 0)
+
+No bit was lost. The core recovers within the specification's 2 ns stretch limit everywhere but
+at 1.4 V one period after the write, where QB with Q = 0 takes 2.01 ns. The high p-node (QP with
+Q = 0) never comes back before the read. The incoming strike lifts it to 3.64 V at 1.4 V and
+3.86 V at 1.62 V, and from above VDD it drains only through P5, whose gate is the partner node
+about 0.4 V to 0.6 V below VDD, so its current is subthreshold at -40 C. The same node already
+sits 50 mV to 70 mV above VDD in hold in the strike-free pass. The core and the bit are not
+affected, and the next access sets the section again. Apart from that node, the slowest section
+recovery is QP with Q = 1 one period after the write (7.86 ns at 1.4 V, 3.32 ns at 1.62 V).
+
+Note that 0.1 ns after CK falls the sections have not yet settled: the two p-nodes are then
+0.1 V to 0.2 V apart, where hold keeps them 0.5 V to 0.7 V apart.
+
+Not covered
+~~~~~~~~~~~
+
+These are single-cell runs at ss and -40 C only. The other process corners, the read and the
+column's sense amplifier, and strikes during a read of another row are left to the macro
+benches. The bisection's cap is 20 pC, so "> 20" gives no margin beyond it.
+
+Mismatch benches with a measured amplifier offset
+-------------------------------------------------
+
+mismatch_lv and the new mismatch_fast run the column slice with the same four accesses as
+before: two writes that flip their cells, then a read of each value. margin_mv is now the split
+at SAE minus an offset that is measured in the same run. A second sense_amp (the probe, with its
+own mismatch draw) gets sixteen SAE pulses during the pattern. Two of them check that it decides
+both ways on a 300 mV split. The other fourteen run a successive-approximation search for each
+read polarity, holding one input at VDD and lowering the other as a read does, in seven steps
+from 128 mV down to 2 mV. The offset therefore includes the mismatch of every device of the
+amplifier, but not kickback onto real bitlines and not column 0's own draw. The post subtracts
+the offset of the polarity that each read needs.
+
+All figures below are from the schematic with estimated wire loads.
+
+Runs
+~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - deck
+     - write_ratio
+     - margin_mv
+     - offsets (mV, one / zero)
+     - s a sample
+   * - build/mismatch_helper/s3_before, ss, 1.4 V, 3 samples
+     - before
+     - 0.4106 to 0.4339
+     - 1373.4 to 1379.1 (sigma 2.97)
+     - pair threshold difference -1.2, 1.4, 1.9
+     - 52 to 57
+   * - build/mismatch_helper/s3, ss, 1.4 V, 3 samples
+     - after
+     - 0.3844 to 0.4408 (sigma 0.029)
+     - 1326.0 to 1363.2 (sigma 18.6)
+     - -65.7 / 30.1, 50.1 / -50.0, -33.9 / 14.0
+     - 40, 42, 56
+   * - build/mismatch_helper/fast3, ss and sf, 1.62 V, 3 samples each
+     - mismatch_fast
+     - ss 0.594 to 0.639, sf 0.752 to 0.823
+     - 1575.3 to 1626.5
+     - from -50 to 50
+     - 64 to 79 (machine loaded)
+
+margin_lv read 0.0138 (sigma over mean, 3 samples) and write_lv 0.4408, both met. The new
+write_fast_mismatch row was missed at sf on all three samples (worst 0.8234 against 0.7).
+
+Where a sample's time goes
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before the change, a sample at ss, 1.4 V spent about 7.5 s setting up the netlist, 25 s on the
+operating point (about 1,800 iterations of gmin stepping, which left cell 14 of column 0 balanced
+near mid-rail) and 25 s on the transient (about 3,600 iterations). Starting cells 1 to 14 of
+column 0 from a state cut that draw's operating point to 70 iterations. Device bypass took 45%
+off the transient and moved write_ratio by 0.4%. The lumped loads of the other columns are now
+capacitors (27 fewer transistors). The probe roughly doubles the transient's time points (from
+about 420 to 910), so a sample takes 40 s when its operating point converges directly and 56 s
+when it falls back on gmin stepping (sample 3).
+
+Amplifier offset
+~~~~~~~~~~~~~~~~
+
+The probe's offsets are about 15 to 65 mV, well above the 12 mV sigma of the budget and far
+above the old pair threshold difference (about 1.5 mV). At ss, -40 C and 1.4 V the latch
+regenerates slowly: a 40 mV input takes about 1.3 ns to resolve, and inputs within about 2 mV of
+the threshold are not resolved within the 3 ns SAE pulse. The decision near the threshold also
+depends on the amplifier's idle time and last decision. In a standalone check of one draw the
+search gave 30 to 50 mV for a one as the SAE period went from 4.5 ns to 40 ns, so the offset is
+known to about 10 to 20 mV. The read split (about 1.35 V) keeps margin_lv far from its limit.
+
+After the write driver gained its pull-up stacks (doc/failures/write_high_bitline.rst), three
+samples of each were run again. mismatch_fast (build/seu/wd_mmfast) gave write_ratio 0.52 to 0.58
+at ss and 0.66 to 0.70 at sf, with one sf sample at 0.7038 against 0.7. mismatch_lv at ss, 1.4 V
+(build/wd/mm_lv) gave write_ratio 0.36 to 0.43 and margin_lv 0.0069, both met.
+
+Strike benches with the stacked cell and the new write driver
+-------------------------------------------------------------
+
+``signoff sim signoff/batstore.toml seu_fast --corner C`` for each corner at 1.62 V (run folders
+build/seu/wd_ss and build/wd/seu_C, schematic, 48 cycles on the slice, 23 strikes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - landed
+     - bits lost
+     - sequence lost
+     - read errors
+     - worst onset error
+     - core recovery
+     - worst recovery
+     - unrecovered nodes
+     - wall time
+   * - tt, 27 C
+     - 23
+     - 0
+     - 0
+     - 0
+     - 0.97 ps
+     - 1.40 ns
+     - 7.06 ns
+     - 0
+     - 7.7 min
+   * - ss, -40 C
+     - 23
+     - 0
+     - 0
+     - 0
+     - 1.05 ps
+     - 1.70 ns
+     - 20 ns (window)
+     - 2
+     - 9.4 min
+   * - ff, 125 C
+     - 23
+     - 0
+     - 0
+     - 0
+     - 1.12 ps
+     - 1.23 ns
+     - 3.95 ns
+     - 0
+     - 7.7 min
+   * - fs, -40 C
+     - 23
+     - 0
+     - 0
+     - 0
+     - 11.37 ps
+     - 1.36 ns
+     - 20 ns (window)
+     - 2
+     - 7.6 min
+
+At fs the post rejects the run: the strike on row 2's Q 0.1 ns after its read started 11.4 ps
+before its reference, against the 10 ps bound. The trigger's step missed its breakpoint there and
+was taken over a 12 ps step. The unrecovered nodes at -40 C are struck section nodes that drain
+only through subthreshold current until the row's next access. seu_lv was not run to its end.
+
+Short reset pulses
+------------------
+
+``benches/reset_fast.sp`` runs on the one-column slice of the strike benches in fast mode at
+50 MHz and 1.62 V. It writes a 1 into word 9, reads it back, reads it again with RST_N low for
+0.5 ns from 0.2 ns after SAE crosses half supply, writes a 1 into it with RST_N low for 0.5 ns
+from 0.1 ns after the point where WEP rose in the first write (timed from CK9 crossing half
+supply), and reads it once more. The control script pauses the run at SAE and at CK9, measures
+the crossing and shapes the pulse source. reset_errors counts a Q0 that is wrong (1 after the
+first read, 0 from 0.3 ns after each pulse to the next edge), an SAE above 10% of VDD after
+either pulse, a final read in which SAE does not fire or Q0 ends between 10% and 90% of VDD, and a
+pulse more than 10 ps off its place. The word that the cut write leaves is undefined, so its bit
+is printed and not judged.
+
+Each row is ``signoff sim signoff/batstore.toml reset_fast --corner CORNER --out
+build/reset/CORNER`` (schematic, run folder build/reset/CORNER/spec/reset_fast/CORNER_vdd_1.62),
+with the timing block that has the read-armed latch and the write driver with its bitline
+pull-up stacks. Wall time and peak memory are from ``/usr/bin/time -v`` on a machine shared with
+other runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, 1.62 V
+     - reset_errors
+     - read pulse (delay, width)
+     - write pulse (delay from CK9, width)
+     - Q0 after the read pulse
+     - SAE after the write pulse
+     - cut word reads
+     - wall time
+     - peak memory
+   * - tt, 27 C
+     - 0
+     - 0.200 ns, 0.500 ns
+     - 0.934 ns, 0.500 ns
+     - 0.00002 V
+     - 0.0002 V
+     - 0
+     - 1 min 37 s
+     - 1.44 GB
+   * - ss, -40 C
+     - 0
+     - 0.200 ns, 0.500 ns
+     - 1.144 ns, 0.500 ns
+     - 0.016 V
+     - 0.0002 V
+     - 0
+     - 1 min 58 s
+     - 1.44 GB
+   * - ff, 125 C
+     - 0
+     - 0.200 ns, 0.500 ns
+     - 0.786 ns, 0.500 ns
+     - 0.0003 V
+     - 0.0005 V
+     - 0
+     - 1 min 29 s
+     - 1.44 GB
+   * - sf, -40 C
+     - 0
+     - 0.200 ns, 0.500 ns
+     - 1.084 ns, 0.500 ns
+     - 0.0006 V
+     - 0.0002 V
+     - 0
+     - 2 min 17 s
+     - 1.44 GB
+   * - fs, -40 C
+     - 0
+     - 0.200 ns, 0.500 ns
+     - 0.908 ns, 0.500 ns
+     - 0.0001 V
+     - 0.0002 V
+     - 0
+     - 1 min 33 s
+     - 1.44 GB
+
+The same deck with the earlier ``cells/timing.sp`` (no read-armed latch, reset reaching SAE only
+through READ_OK) gave reset_errors 1 at tt (SAE rose to 1.66 V after the write pulse) and 3 at ss
+(Q0 back at 1.62 V after the read pulse, SAE at 0.36 V after it and at 1.64 V after the write
+pulse). doc/failures/sae_after_short_reset.rst explains both. Those two runs and the timing block
+bench runs below still had the write driver without its pull-up stacks.
+
+The timing block bench (``benches/blocks/timing.sp``) was run with plain ngspice before and after
+the change, at tt, 27 C, 1.8 V and at ss, -40 C, 1.4 V, the latter with the ``.lib`` section,
+``.temp`` and ``vdd`` changed in a copy of the deck. Times are from the GCLK edge of each access,
+schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, 1.8 V, before
+     - tt, 1.8 V, after
+     - ss, 1.4 V, before
+     - ss, 1.4 V, after
+   * - WLEN rises
+     - 0.787 ns
+     - 0.787 ns
+     - 2.217 ns
+     - 2.217 ns
+   * - SAE rises, fast-mode read
+     - 1.417 ns
+     - 1.439 ns
+     - 3.603 ns
+     - 3.687 ns
+   * - SAE rises, low-voltage read
+     - 2.577 ns
+     - 2.608 ns
+     - 5.820 ns
+     - 5.939 ns
+   * - WLEN pulse, fast-mode read
+     - 0.856 ns
+     - 0.866 ns
+     - 1.984 ns
+     - 2.001 ns
+   * - WLEN pulse, fast-mode write
+     - 1.729 ns
+     - 1.740 ns
+     - 3.573 ns
+     - 3.594 ns
+   * - WLEN pulse, low-voltage read
+     - 2.050 ns
+     - 2.055 ns
+     - 4.406 ns
+     - 4.398 ns
+   * - WLEN pulse, low-voltage write
+     - 3.409 ns
+     - 3.420 ns
+     - 5.271 ns
+     - 5.270 ns
+   * - WEP rises, fast-mode write
+     - 1.631 ns
+     - 1.631 ns
+     - 4.412 ns
+     - 4.430 ns
+   * - WEP falls, fast-mode write
+     - 2.722 ns
+     - 2.733 ns
+     - 6.261 ns
+     - 6.290 ns
+   * - WEP rises, low-voltage write
+     - 1.632 ns
+     - 1.632 ns
+     - 4.417 ns
+     - 4.436 ns
+   * - WEP falls, low-voltage write
+     - 4.402 ns
+     - 4.413 ns
+     - 7.959 ns
+     - 7.966 ns
+   * - precharge release after RWL below 10%
+     - 379 ps
+     - 403 ps
+     - 1017 ps
+     - 1092 ps
+   * - address margin
+     - 198 ps
+     - 198 ps
+     - 463 ps
+     - 463 ps
+
+Every access kept its row, its SAE and its split (access_errors 0 in all four runs), and the
+reset inside the write of the bench's second pass still recovered (reset_recovery_errors 0 after
+the change at both corners). At ss, 1.4 V that pass reads WEP at 0.35 V half a nanosecond after
+WLEN falls, and 0.36 V with the earlier timing block (that run already had the new write driver),
+so the slow WEP fall at 1.4 V is not from this change. The read-armed latch and the reset cut add two gates to the SAE
+path, so SAE comes 22 to 31 ps later at tt and 85 to 119 ps later at ss, 1.4 V. WLEN rising and
+the address margin do not move. The extra gates on ACC and RWL_LOW delay precharge by 24 ps at tt
+and 75 ps at ss.

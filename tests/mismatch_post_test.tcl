@@ -41,8 +41,8 @@ proc run_post {path {offsets ""} {vdd 1.4}} {
 # Synthetic run, 1.4 V, period 100 ns, edges at (k+1)*100 ns. Every signal is piecewise linear
 # with 0.1 ns edges. Each access raises its CK 2 ns after the edge for pulse ns. Column 0 BL
 # and BLB fall by the given split before SAE, which rises 10 ns after the edge on reads. Each
-# write flips its cell flip ns after CK rises. Beside it, FILE.offset holds a binary search of
-# the stand-in amplifier from 0 in steps of 64 mV down to 1 mV, deciding one above its offset.
+# write flips its cell flip ns after CK rises. Beside it, FILE.offset holds the probe's result
+# as the deck writes it.
 namespace eval synth {
     variable vdd 1.4
     variable edge 0.1e-9
@@ -70,20 +70,26 @@ proc synth::at {points t} {
     return [lindex $points end 1]
 }
 
-# offset file of an amplifier with the given offset in mV
-proc synth::search {path offset} {
+# probe file with the given offsets in mV; extra lines replace or add entries as written
+proc synth::search {path one zero {lines {}}} {
+    set entries [dict create search_range 0.256 check_one 1.0 check_zero -0.99 \
+        offset_one [expr {$one * 1e-3}] offset_zero [expr {$zero * 1e-3}]]
+    set entries [dict merge $entries $lines]
     set handle [open $path w]
-    puts $handle "pair_threshold_difference"
-    puts $handle [expr {$offset * 1e-3}]
+    puts $handle "sense_amp_probe"
+    dict for {name value} $entries { puts $handle "$name $value" }
     close $handle
 }
 
-# options: splits {mV per read in order}, flips {ns per write}, pulse ns, offset mV,
-# swap (BL and BLB exchanged), drop (a column left out)
+# options: splits {mV per read in order}, flips {ns per write}, pulse ns, offset mV (for a
+# one, and its negative for a zero unless offset_zero is given), swap (BL and BLB exchanged),
+# drop (a column left out)
 proc synth::write {path args} {
     variable vdd
     set options [dict merge {splits {600 600} flips {3 3} pulse 5 offset 7.3 swap 0 drop {}} $args]
-    search [file rootname $path].offset [dict get $options offset]
+    set one [dict get $options offset]
+    set zero [expr {[dict exists $options offset_zero] ? [dict get $options offset_zero] : -$one}]
+    search [file rootname $path].offset $one $zero
     set cycles {{W 0 1} {W 15 0} {R 0 1} {R 15 0}}
     set period 100e-9
     set pulse [expr {[dict get $options pulse] * 1e-9}]
@@ -161,7 +167,7 @@ set base [file join $scratch base.dat]
 synth::write $base offset 7.5
 lassign [run_post $base] code figures output
 check "known case runs" [expr {$code == 0}] $output
-check "offset named on stderr" [string match "*offset 7.50 mV*" $output] $output
+check "offsets named on stderr" [string match "*offsets 7.50 mV for a one, -7.50 mV for a zero*" $output] $output
 # reads 600 mV; worst read margin is 600 - 7.5 for a one and 600 + 7.5 for a zero
 check "margin against the offset for a one" [near [figure $figures margin_mv] 592.5 0.01] $figures
 # flip 3 ns over a 5 ns CK pulse
@@ -172,7 +178,7 @@ check "only the two figures" [expr {[dict size $figures] == 2}] $figures
 set path [file join $scratch negative.dat]
 synth::write $path offset -11.5
 lassign [run_post $path] code figures output
-check "negative offset" [string match "*offset -11.50 mV*" $output] $output
+check "negative offset" [string match "*offsets -11.50 mV for a one*" $output] $output
 check "margin with a negative offset works against zeros" [near [figure $figures margin_mv] 588.5 0.01] $figures
 
 # worst read picked in both orders
@@ -204,20 +210,42 @@ synth::write $path swap 1
 lassign [run_post $path] code figures output
 check "swapped bitlines give a negative margin" [expr {[figure $figures margin_mv] ne "" && [figure $figures margin_mv] < -500}] $figures
 
-# offset files that must fail
-set path [file join $scratch beyond.dat]
-synth::write $path offset 900
-lassign [run_post $path] code figures output
-check "offset beyond half the supply fails" [expr {$code != 0}] $output
-check "no margin without an offset" [expr {[figure $figures margin_mv] eq ""}] $figures
+# each read against the offset of its own polarity
+foreach {name one zero expected} {
+    "zero's offset decides" 5 20 580
+    "one's offset decides" 25 -3 575
+    "offsets that favour each value" -10 -10 610
+} {
+    set path [file join $scratch polarity.dat]
+    synth::write $path offset $one offset_zero $zero
+    lassign [run_post $path] code figures output
+    check $name [near [figure $figures margin_mv] $expected 0.01] "$figures $output"
+}
 
-set path [file join $scratch garbled_offset.dat]
+# probe files that must fail, each without a margin
+set path [file join $scratch probe.dat]
 synth::write $path
-set handle [open [file rootname $path].offset w]
-puts $handle "pair_threshold_difference\n0.00x4"
-close $handle
-lassign [run_post $path] code figures output
-check "garbled offset fails" [expr {$code != 0}] $output
+set offsets [file rootname $path].offset
+foreach {name text} {
+    "offset at the end of the search range" "sense_amp_probe\nsearch_range 0.256\ncheck_one 1\ncheck_zero -1\noffset_one 0.255\noffset_zero -0.01"
+    "offset left at the deck's starting value" "sense_amp_probe\nsearch_range 0.256\ncheck_one 1\ncheck_zero -1\noffset_one 9\noffset_zero -0.01"
+    "check left at the deck's starting value" "sense_amp_probe\nsearch_range 0.256\ncheck_one 9\ncheck_zero -1\noffset_one 0.01\noffset_zero -0.01"
+    "probe that never decided" "sense_amp_probe\nsearch_range 0.256\ncheck_one 0.0001\ncheck_zero -0.0001\noffset_one 0\noffset_zero 0"
+    "probe that always reads one" "sense_amp_probe\nsearch_range 0.256\ncheck_one 1\ncheck_zero 1\noffset_one 0.01\noffset_zero -0.01"
+    "garbled offset" "sense_amp_probe\nsearch_range 0.256\ncheck_one 1\ncheck_zero -1\noffset_one 0.00x4\noffset_zero -0.01"
+    "missing offset for a zero" "sense_amp_probe\nsearch_range 0.256\ncheck_one 1\ncheck_zero -1\noffset_one 0.01"
+    "repeated offset" "sense_amp_probe\nsearch_range 0.256\ncheck_one 1\ncheck_zero -1\noffset_one 0.01\noffset_one 0.01\noffset_zero -0.01"
+    "offset without a value" "sense_amp_probe\nsearch_range 0.256\ncheck_one 1\ncheck_zero -1\noffset_one\noffset_zero -0.01"
+    "unknown entry" "sense_amp_probe\nsearch_range 0.256\ncheck_one 1\ncheck_zero -1\noffset_one 0.01\noffset_zero -0.01\noffset 0.01"
+    "old threshold-difference file" "pair_threshold_difference\n0.0012"
+    "empty offset file" ""
+} {
+    set handle [open $offsets w]
+    puts -nonewline $handle [subst -nocommands -novariables $text]
+    close $handle
+    lassign [run_post $path $offsets] code figures output
+    check "$name fails" [expr {$code != 0 && [figure $figures margin_mv] eq ""}] "$code $figures $output"
+}
 
 # inputs that must fail
 set cases [file join $here cases]

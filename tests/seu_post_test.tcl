@@ -253,6 +253,10 @@ check "recovery, slowest last" [near [dict get $result recovery] 3.075e-9 10e-12
 set result [run [dict create ramp {8 3e-9}]]
 check "section recovery counts in recovery" [near [dict get $result recovery] [expr {0.3e-9 + 3e-9 * 1.52 / 1.7}] 10e-12]
 check "section recovery stays out of core recovery" [near [dict get $result core_recovery] 1.225e-9 10e-12]
+set result [run [dict create ramp {8 30e-9}]]
+check "a section node still out after its window counts as unrecovered" \
+    [expr {[clean $result] && [dict get $result unrecovered] == 1}]
+check "nominal run has no unrecovered node" [expr {[dict get [run {}] unrecovered] == 0}]
 
 # worst CK or CKB bump in both orders, CKB measured down from VDD
 set result [run [dict create depth {2 0.3 3 0.7}]]

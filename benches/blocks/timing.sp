@@ -218,6 +218,9 @@ let access_ns = vector(6)
 let split_mv = vector(6)
 let wlen_rise = vector(6)
 let wlen_fall = vector(6)
+let sae_rise = vector(6)
+let wep_rise = vector(6)
+let wep_fall = vector(6)
 
 let k = 0
 while k < 6
@@ -299,12 +302,34 @@ while k < 6
     meas tran blb find v(BLB0) when v(SAE)=$&half rise=1 td=$&tstart
     let access_ns[k] = (fire - te) * 1e9
     let split_mv[k] = (blb - bl) * 1e3
+    let sae_rise[k] = fire
   else
     let saepeak = 1
     meas tran saepeak max v(SAE) from=$&tstart to=$&tend
     if saepeak > 0.1 * supply
       let errors = errors + 1
     end
+    let wepup = 1
+    let wepdown = 1
+    meas tran wepup when v(WEP)=$&half rise=1 td=$&tstart
+    meas tran wepdown when v(WEP)=$&half fall=1 td=$&tstart
+    let wep_rise[k] = wepup
+    let wep_fall[k] = wepdown
+  end
+
+* edges of this access from its GCLK edge
+  let value = (up - te) * 1e9
+  echo "wlen_rise_ns_$&k = $&value"
+  let value = (down - te) * 1e9
+  echo "wlen_fall_ns_$&k = $&value"
+  if write[k] = 0
+    let value = (sae_rise[k] - te) * 1e9
+    echo "sae_rise_ns_$&k = $&value"
+  else
+    let value = (wep_rise[k] - te) * 1e9
+    echo "wep_rise_ns_$&k = $&value"
+    let value = (wep_fall[k] - te) * 1e9
+    echo "wep_fall_ns_$&k = $&value"
   end
   let k = k + 1
 end

@@ -29,3 +29,19 @@ build/lead/seu_fast_tt, schematic). Still open: the low-voltage bench did not fi
 5 minutes, and strikes scheduled from the prefix pass start up to 113 ps from their own CK edge,
 because the CK delays of a row differ from one cycle to the next by that much at a 1 ns maximum
 step. A strike-free pass over the whole run, or a smaller step around the edges, is the next try.
+
+Third round. Neither of those was needed. The struck run now pauses (ngspice ``stop when``) as
+the struck cycle's own CK crosses its reference level, measures that crossing and moves the
+strike's trigger there with ``alter``. A PWL source registers its next corner only when the
+solver passes its previous one, so each trigger carries a comb of corners every 25 ps across
+1 ns (4 ns in low-voltage mode) around the start that the prefix pass predicts, and the first
+comb corner after the pause puts the moved step on a breakpoint. The worst onset error fell to
+1.07 ps at ss, -40 C, 1.62 V (run folder build/seu/fast_ss, schematic, 620 s, 1.4 GB).
+
+The low-voltage bench is still too slow, for another reason. Its operating point falls back on
+source stepping and leaves column 0's cells with mixed nodes (Q2 and QB2 both high in one cell),
+and the transient then spent about 35 Newton iterations a point over the first 115 ns, 583 s for
+the first three periods (build/seu/lvprobe, a copy of the deck cut to 300 ns), against about 6 a
+point in fast mode. A ``.nodeset`` of a stored zero on every cell of column 0 made it worse: gmin
+and source stepping then both failed, in fast and in low-voltage mode, so it was taken out. This
+stays open in signoff/pending.

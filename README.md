@@ -43,34 +43,38 @@ See doc/design_review.rst for why the published 18-transistor arrangement was no
 
 ## Results
 
-Figures from `signoff run signoff/batstore.toml` on a clean clone (the CI run, 83 minutes), schematic with
-estimated wire loads, worst over the corners named: tt (27 C), ss (-40 C), ff (125 C), sf and fs
-(-40 C). Fast-mode access is at 1.62 V and low-voltage access at 1.4 V at every corner. These figures were made with the 24-transistor cell, before the set stacks; the march runs in doc/records.rst used the 28-transistor cell (0 wrong bits, 2.15 to 7.87 ns).
+Schematic figures with estimated wire loads, worst over the corners named: tt (27 C), ss (-40 C),
+ff (125 C), sf and fs (-40 C). Fast-mode access is at 1.62 V and low-voltage access at 1.4 V at
+every corner. The whole-macro figures come from the last CI run on a clean clone (83 minutes,
+24-transistor cell) unless a run of this cell and write driver is named; doc/records.rst holds
+every run with its command and folder.
 
 | row | limit | figure | run |
 |---|---|---|---|
 | function_tt, wrong bits, fast mode, tt | 0 | 0 | macro_fast, schematic |
-| function_fast, wrong bits, every corner | 0 | 0 | macro_fast, schematic |
-| function_lv, wrong bits, 1.4 V, every corner | 0 | 0 | macro_lv, schematic |
-| read_fast, clock to last Q, 50 MHz, 1.62 V | 8 ns | 3.28 ns (ss) | macro_fast, schematic |
-| read_lv, clock to last Q, 10 MHz, 1.4 V | 40 ns | 7.39 ns (ss) | macro_lv, schematic |
-| idd, mean supply current, 50 MHz, tt, 1.8 V | 0.6 mA | 0.357 mA | macro_fast, schematic |
-| margin_lv, sigma/mean of split minus offset | 0.1666 | 0.0105 | mismatch_lv, 40 samples, schematic |
-| write_lv, flip over write pulse | 0.7 | 0.484 (worst of 40) | mismatch_lv, 40 samples, schematic |
-| seu_fast, seu_lv, bits lost | 0 | seu_fast 0 at every corner, runs rejected by the post; open (see signoff/pending) | seu_fast, CI run outside the landing, schematic |
+| function_fast, wrong bits, every corner | 0 | 0 (ss with this cell: 0) | macro_fast, schematic; build/wd/macro_fast_ss |
+| function_lv, wrong bits, 1.4 V, every corner | 0 | 0 (ss with this cell: 0) | macro_lv, schematic; build/wd/macro_lv_ss |
+| read_fast, clock to last Q, 50 MHz, 1.62 V | 8 ns | 3.33 ns (ss) | build/wd/macro_fast_ss, schematic |
+| read_lv, clock to last Q, 10 MHz, 1.4 V | 40 ns | 7.81 ns (ss) | build/wd/macro_lv_ss, schematic |
+| idd, mean supply current, 50 MHz, tt, 1.8 V | 0.6 mA | 0.360 mA | build/time/macro_fast_tt, schematic, before the new write driver |
+| margin_lv, sigma/mean of split minus measured offset | 0.1666 | 0.0069 (3 samples) | build/wd/mm_lv, schematic |
+| write_lv, flip over write pulse | 0.7 | 0.43 (worst of 3) | build/wd/mm_lv, schematic |
+| seu_fast, bits lost, 1.62 V | 0 | 0 at every corner; runs at sf and fs rejected by the post (open) | build/wd/seu_CORNER, build/seu/wd_ss, schematic |
+| seu_fast read_errors | 0 | 0 at every corner | as above |
+| seu_lv, bits lost, 1.4 V | 0 | no figure, the bench does not finish (open) | |
+| recovery_fast at ss (stretch) | 2 ns | 20 ns (section nodes); core nodes 1.70 ns | build/seu/wd_ss, schematic |
+| smallest critical charge, ss, -40 C | 0.7 pC | 4.05 pC (QB2 low, 1.4 V) | make critical_charge, single cell, schematic |
+| reset_pulse, errors after 0.5 ns RST_N pulses, 1.62 V | 0 | 0 at every corner | reset_fast, build/reset/CORNER, schematic |
 | standby at ff, 125 C, 1.98 V (stretch) | 2 uA | 104.4 uA (not met) | standby, schematic |
 
-The strike benches were rebuilt: every binding case hits a freshly written cell, strikes are
-placed by the deck on solver breakpoints, and a sequence of four strikes on one cell is a row of
-our own. In a run of .ci/run outside the landing (schematic) the fast-mode bench lost no bit at
-any of the five corners and landed all 23 strikes, with core recoveries of 1.25 to 1.72 ns, but
-its post rejects every run because strikes start up to 113 ps from their CK reference. The
-low-voltage bench has not finished within its limit, so both strike rows stay open
-(doc/records.rst, Scheduled strike benches over the corners).
-The set stacks that replaced single set devices are recorded on one cell in doc/records.rst.
-The model rows, the logic bench and flow,
-the drawn column and the planted faults are not built yet. signoff/pending lists every open
-item with its reason, and doc/records.rst holds the runs made once outside CI.
+The strike benches place every strike at a pause of the run on its cycle's own CK crossing, and
+every binding case hits a freshly written cell. With the set stacks and the write driver's new
+pull-up stacks (doc/failures/write_high_bitline.rst) the fast-mode bench lost no bit and landed
+all 23 strikes at every corner, but its post rejects the runs at fs (one onset 11.4 ps off) and
+sf (the p-section of a cell in hold is split by only 0.13 V, so a section strike starts inside
+its bound). The low-voltage bench does not finish. The model rows, the logic bench and flow, the
+drawn column and the planted faults are not built yet. signoff/pending lists every open item with
+its reason.
 
 ## Set-up
 
