@@ -43,29 +43,29 @@ See doc/design_review.rst for why the published 18-transistor arrangement was no
 
 ## Results
 
-Schematic figures with estimated wire loads, worst over the corners named: tt (27 C), ss (-40 C),
-ff (125 C), sf and fs (-40 C). Fast-mode access is at 1.62 V and low-voltage access at 1.4 V at
-every corner. The whole-macro figures come from the last CI run on a clean clone (83 minutes,
-24-transistor cell) unless a run of this cell and write driver is named; doc/records.rst holds
-every run with its command and folder.
+Figures from `.ci/run` on a clean clone of commit 6357f30 (70 minutes, folder
+build/signoff/batstore of that clone), schematic with estimated wire loads, worst over the
+corners named: tt (27 C), ss (-40 C), ff (125 C), sf and fs (-40 C). Fast-mode access is at
+1.62 V and low-voltage access at 1.4 V at every corner. The critical charge comes from a make
+target outside CI. doc/records.rst holds every other run with its command and folder.
 
 | row | limit | figure | run |
 |---|---|---|---|
 | function_tt, wrong bits, fast mode, tt | 0 | 0 | macro_fast, schematic |
-| function_fast, wrong bits, every corner | 0 | 0 (ss with this cell: 0) | macro_fast, schematic; build/wd/macro_fast_ss |
-| function_lv, wrong bits, 1.4 V, every corner | 0 | 0 (ss with this cell: 0) | macro_lv, schematic; build/wd/macro_lv_ss |
-| read_fast, clock to last Q, 50 MHz, 1.62 V | 8 ns | 3.33 ns (ss) | build/wd/macro_fast_ss, schematic |
-| read_lv, clock to last Q, 10 MHz, 1.4 V | 40 ns | 7.81 ns (ss) | build/wd/macro_lv_ss, schematic |
-| idd, mean supply current, 50 MHz, tt, 1.8 V | 0.6 mA | 0.360 mA | build/time/macro_fast_tt, schematic, before the new write driver |
-| margin_lv, sigma/mean of split minus measured offset | 0.1666 | 0.0069 (3 samples) | build/wd/mm_lv, schematic |
-| write_lv, flip over write pulse | 0.7 | 0.43 (worst of 3) | build/wd/mm_lv, schematic |
-| seu_fast, bits lost, 1.62 V | 0 | 0 at every corner; runs at sf and fs rejected by the post (open) | build/wd/seu_CORNER, build/seu/wd_ss, schematic |
-| seu_fast read_errors | 0 | 0 at every corner | as above |
-| seu_lv, bits lost, 1.4 V | 0 | no figure, the bench does not finish (open) | |
-| recovery_fast at ss (stretch) | 2 ns | 20 ns (section nodes); core nodes 1.70 ns | build/seu/wd_ss, schematic |
+| function_fast, wrong bits, every corner | 0 | 0 | macro_fast, schematic |
+| function_lv, wrong bits, 1.4 V, every corner | 0 | 0 | macro_lv, schematic |
+| read_fast, clock to last Q, 50 MHz, 1.62 V | 8 ns | 3.33 ns (ss) | macro_fast, schematic |
+| read_lv, clock to last Q, 10 MHz, 1.4 V | 40 ns | 7.81 ns (ss) | macro_lv, schematic |
+| idd, mean supply current, 50 MHz, tt, 1.8 V | 0.6 mA | 0.368 mA | macro_fast, schematic |
+| margin_lv, sigma/mean of split minus measured offset | 0.1666 | 0.0194 (40 samples) | mismatch_lv, schematic |
+| write_lv, flip over write pulse | 0.7 | 0.467 (worst of 40) | mismatch_lv, schematic |
+| seu_fast, bits lost, 1.62 V | 0 | 0 at every corner; the post rejects the sf and fs runs (open) | seu_fast, schematic |
+| seu_fast read errors, strike during a read | 0 | 0 at every corner | seu_fast, schematic |
+| seu_lv, bits lost, 1.4 V | 0 | no figure, the bench does not finish (open) | seu_lv |
+| recovery_fast at ss (stretch) | 2 ns | 20 ns (section nodes); core nodes 1.70 ns | seu_fast, schematic |
 | smallest critical charge, ss, -40 C | 0.7 pC | 4.05 pC (QB2 low, 1.4 V) | make critical_charge, single cell, schematic |
-| reset_pulse, errors after 0.5 ns RST_N pulses, 1.62 V | 0 | 0 at every corner | reset_fast, build/reset/CORNER, schematic |
-| standby at ff, 125 C, 1.98 V (stretch) | 2 uA | 104.4 uA (not met) | standby, schematic |
+| reset_pulse, errors after 0.5 ns RST_N pulses, 1.62 V | 0 | 0 at every corner | reset_fast, schematic |
+| standby at ff, 125 C, 1.98 V (stretch) | 2 uA | 105.1 uA (not met) | standby, schematic |
 
 The strike benches place every strike at a pause of the run on its cycle's own CK crossing, and
 every binding case hits a freshly written cell. With the set stacks and the write driver's new
