@@ -8,18 +8,7 @@ batstore short reset pulses inside a read and a write, fast mode at 50 MHz
 .param comb_step = 25p
 .param fine_step = 5p
 
-.include $ROOT/cells/column.sp
-.include $ROOT/cells/timing.sp
-.include $ROOT/cells/batstore_ctrl.sp
-.include $ROOT/benches/slice_loads.sp
-.include $ROOT/benches/seu_slice.sp
-
-* supplies, macro apart from the bench's buffers and loads
-Vddm VDD 0 {vdd}
-Vddi VDDI 0 {vdd}
-Vss VSS 0 0
-
-xdut CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 MODE RST_N Q0 VDD VSS seu_slice
+.include $ROOT/benches/slice_frame.sp
 
 * static inputs: enabled, fast mode, word 9, data 1 on bit 0
 Vlow low_src 0 0
@@ -68,11 +57,6 @@ VPULSE_READ rst_read rst_base PWL(0 0 1 0)
 VPULSE_WRITE rst_src rst_read PWL(0 0 1 0)
 xbuf_rst rst_src VSS VSS VDDI VDDI RST_N sky130_fd_sc_hd__buf_2
 
-* column 0's output into a kit inverter and 20 fF of wire
-xload0 Q0 VSS VSS VDDI VDDI qb0 sky130_fd_sc_hd__inv_1
-CQ0 Q0 VSS 20f
-
-.option klu
 .csparam period = {T}
 .csparam supply = {vdd}
 .csparam pulse_width = {pulse_width}
