@@ -152,7 +152,7 @@ Review of the first circuit
      - medium
      - Strikes are placed on solver breakpoints from the struck cycle's own CK, so idle time
        takes long steps; each bench run's time is printed by .ci/run.
-     - seu_fast now runs in 8 to 12 minutes a corner, with onsets within about 1 ps at four corners (exists).
+     - seu_fast took 6 to 14 minutes a corner in the CI run of commit 6357f30, with onsets within about 1 ps at four corners (exists).
        seu_lv still does not finish, because its operating point leaves column 0's cells in
        mixed states and the transient needs about 35 iterations a point (pending).
    * - 13

@@ -16,3 +16,12 @@ Starting the run from all nodes at 0 V (uic) instead would have skipped the oper
 it raised write_ratio from 0.43 to between 0.73 and 0.80 on two samples, so the first writes
 depend on the cells' starting state. That start was not adopted, and the dependence is not
 understood yet.
+
+The operating point still left one draw's cell 14 balanced near mid-rail after about 1,800
+iterations of gmin stepping. The mismatch body now gives cells 1 to 14 of column 0 a ``.nodeset``
+of alternating stored values, which brought that draw down to 70 iterations; some draws still fall
+back on gmin stepping (build/mismatch_helper/s3, schematic). The loads of the other columns are now
+capacitors of the same charge in the mismatch slice, and a sample takes 37 to 80 s in CI.
+
+The same ``.nodeset`` on the strike slice made its operating point fail outright, so the strike
+benches do not use it (doc/failures/strike_bench_cost.rst).

@@ -45,3 +45,8 @@ the first three periods (build/seu/lvprobe, a copy of the deck cut to 300 ns), a
 point in fast mode. A ``.nodeset`` of a stored zero on every cell of column 0 made it worse: gmin
 and source stepping then both failed, in fast and in low-voltage mode, so it was taken out. This
 stays open in signoff/pending.
+
+One strike in 115 still missed its breakpoint in the CI run: at fs, the strike 0.1 ns after row
+2's read started 11.4 ps before its reference, taken over a 12 ps solver step, and the post
+refused the run. The pause fell 0.3 ps before a comb corner, and the corner that should have
+carried the moved step was not kept as a breakpoint. This stays open in signoff/pending.
