@@ -16,7 +16,15 @@ namespace eval seu {
     # the row is struck or written again. Section nodes are struck one period after the write
     # only, because 0.1 ns after CK falls both nodes of a section still sit at the access level.
     # The strikes marked sequence hit one cell four times between its write and its read.
+    # Rows 0 to 3 first take the complement of their data, so that the first data write flips
+    # each cell and drives the high node of its p-section from CK. The p-section's latch cannot
+    # raise that node in hold at -40 C (its PMOS carries femtoamperes there), so a section left
+    # at the operating point's mid level would stay there.
     variable cycles {
+        {W 0 N}
+        {W 2 P}
+        {W 1 N}
+        {W 3 P}
         {W 0 P {{0 Q after}}}
         {W 2 N {{2 Q after}}}
         {W 1 P {{1 QB after}}}

@@ -68,6 +68,7 @@ set rows {}
 foreach strike [seu::strikes] {
     lassign $strike k row node when direction
     lappend text "Vtrig$index trig$index 0 PWL(0 0 1 0)"
+    lappend text "Vmark$index mark$index 0 PWL(0 0 1 0)"
     lappend text "Vhit$index [struck_node $row $node] hit$index 0"
     lappend text "xhit$index hit$index trig$index strike_$direction"
     if {$row ni $rows} { lappend rows $row }
@@ -103,8 +104,10 @@ lappend text ""
 # pauses as the struck cycle's CK crosses its reference level, measures that crossing and moves
 # the trigger's step there. A PWL source registers its next corner only as the solver passes its
 # last one, so the comb carries the moved step onto a breakpoint, the idle time keeps its long
-# steps and every strike starts where its CK puts it. Vectors made with let belong to the plot
-# of their run, so the struck run makes its own levels.
+# steps and every strike starts where its CK puts it. A pause that falls a fraction of a
+# picosecond before a corner drops that corner, and the chain with it, so a marker source
+# carries a second comb half a step later and takes the same moved step. Vectors made with let
+# belong to the plot of their run, so the struck run makes its own levels.
 set first [first_accesses]
 set prefix [expr {[tcl::mathfunc::max {*}[dict values $first]] + 2}]
 lappend text ".control"
@@ -133,6 +136,8 @@ foreach strike [seu::strikes] {
     lappend text [schedule $index $k $when $first]
     lappend text "let comb = (1 - odd)*(start - comb_span/2 + floor(corner/2)*comb_step)"
     lappend text "alter @vtrig$index\[pwl\] = comb"
+    lappend text "let comb = comb + (1 - odd)*comb_step/2"
+    lappend text "alter @vmark$index\[pwl\] = comb"
     incr index
 }
 
@@ -169,6 +174,7 @@ foreach strike [seu::strikes] {
     }
     lappend text "let finish = start + 1p"
     lappend text "alter @vtrig$index\[pwl\] = \[ 0 0 \$&start 0 \$&finish 1 \]"
+    lappend text "alter @vmark$index\[pwl\] = \[ 0 0 \$&start 0 \$&finish 1 \]"
     incr index
 }
 lappend text resume

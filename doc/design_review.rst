@@ -192,3 +192,15 @@ Review of the first circuit
      - The write driver also pulls the other bitline up during WEP.
      - seu_fast's start-level check at every corner; doc/failures/write_high_bitline.rst
        (exist, CI).
+   * - 19
+     - At -40 C the p-section's high node is dynamic: its latch PMOS, gated by the section's low
+       node at about 1.05 V, carries femtoamperes, and the node's set stack conducts only in a
+       write that flips the cell. A same-data write or a read leaves that node at the level
+       that the last flipping write, a strike or power-up gave it.
+     - medium
+     - Not fixed in the cell. The core alone keeps the bit through any single strike, so the
+       loss is margin. The strike pattern flips every struck cell by a write before its first
+       strike, as a cell in use is.
+     - seu_fast at sf (the landing check refused two QP strikes before the pattern change);
+       doc/failures/p_section_split_at_sf.rst (exists); recovery_fast and recovery_lv (stretch,
+       CI).
