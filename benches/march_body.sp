@@ -1,6 +1,7 @@
 * Shared body of the march benches: the macro, its loads and the run
 
 .include $ROOT/cells/column.sp
+.include $ROOT/cells/column_load.sp
 .include $ROOT/cells/timing.sp
 .include $ROOT/cells/batstore_ctrl.sp
 .include $ROOT/cells/batstore.sp

@@ -5,6 +5,7 @@ batstore standby: four words written in fast mode, then the clock stopped and th
 .param t_window = 20n
 
 .include $ROOT/cells/column.sp
+.include $ROOT/cells/column_load.sp
 .include $ROOT/cells/timing.sp
 .include $ROOT/cells/batstore_ctrl.sp
 .include $ROOT/cells/batstore.sp

@@ -24,7 +24,9 @@ its test in tests/.
    * - seu_fast, seu_lv
      - slice: column 0 in full with the decoder, timing and control; the other 15 columns as the
        device loads that they put on every CK and CKB line and on PRE_N, WEP, SAE and the reset
-     - writes each struck cell before its strike and reads it back after: Q and QB of rows
+     - writes the complement into rows 0 to 3 first, so that every struck cell has been
+       flipped by a write, then writes each struck cell before its strike and reads it back
+       after: Q and QB of rows
        holding either value 0.1 ns after a write, 0.1 ns after a read and one period after a
        write, QP and QNB one period after a write; CK and CKB of a row in hold during a write of
        opposite data; a high Q of another row during a read that keeps its bitline high; and four
@@ -44,12 +46,20 @@ its test in tests/.
      - whole macro
      - writes several words, stops the clock and averages the supply current
      - istb_ua
+   * - column_read (signoff/column.toml)
+     - the drawn column, extracted, with its own precharge, write driver, sense amplifier and
+       output latch
+     - writes 1 and then 0 into row 0 and reads each back, with SAE 1.2 ns after CK0 and no
+       replica
+     - split_mv, read_errors
 
-Strikes are scheduled by the deck. A strike-free pass over the first nine cycles measures each
+Strikes are scheduled by the deck. A strike-free pass over the first 13 cycles measures each
 row's CK delays from its clock edge for a write and for a read, which places a comb of trigger
 corners every 25 ps around each strike's expected start. The struck pass pauses as the struck
 cycle's own CK crosses its reference level, measures the crossing and moves the trigger's step
-there, so the step sits on a solver breakpoint. The post checks every onset against the struck
+there, so the step sits on a solver breakpoint. A pause that falls within a fraction of a
+picosecond of a comb corner drops that corner and the chain of corners after it, so a marker
+source with a second comb, half a step later, takes the same moved step. The post checks every onset against the struck
 pass's own CK edges within 10 ps. Section nodes are struck one period after the write only,
 because 0.1 ns after CK falls both nodes of a section still sit at their access level, so
 neither is yet 0.3 V beyond its partner.
@@ -59,9 +69,18 @@ lumped device loads (gates and diffusions of the same sizes, benches/slice_loads
 column 0's output is read in the strike and mismatch benches. With the stub columns of rows 0
 and 15 in place, a mismatch sample spent 130 to 510 s, most of it finding the operating point;
 with the loads it took about 80 s and gave the same write ratio and split within 2% on two
-samples (build/lead/mm_lump, schematic). The strike benches in CI cover the specification's four binding nodes;
-Q2, QB2, QPB and QN are struck only by the single-cell bench outside CI.
+samples (build/lead/mm_lump, schematic). The strike benches in CI cover the specification's four binding nodes.
+Q2, QB2, QPB and QN are struck by ``make seu_full`` outside CI, on the same slice with the
+pattern benches/seu_full_pattern.tcl (16 strikes in both stored states), and by the single-cell
+bench.
 mismatch_lv and mismatch_fast measure the sense amplifier's offset on a second amplifier with
 its own draw, which the deck fires sixteen times during the pattern in a search for each read
 polarity. It includes the whole amplifier's mismatch but not column 0's own draw, and it is
 known to 10 to 20 mV (doc/records.rst, Mismatch benches with a measured amplifier offset).
+
+The drawn column has its own configuration, signoff/column.toml, of kind analog. ``make layout``
+draws it with Magic from layout/column.tcl into build/layout, and the configuration checks DRC,
+LVS and extraction of every tile and of the column, simulates column_read on the extracted
+column at tt, ss (-40 C, 1.62 V) and ff (125 C, 1.98 V), and plants one layout fault. The
+drawn column's schematic is cells/column.sp without its bitline wire estimate, written by
+``make layout``. The macro and the slices still use the schematic column.

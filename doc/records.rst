@@ -947,3 +947,177 @@ so the slow WEP fall at 1.4 V is not from this change. The read-armed latch and 
 path, so SAE comes 22 to 31 ps later at tt and 85 to 119 ps later at ss, 1.4 V. WLEN rising and
 the address margin do not move. The extra gates on ACC and RWL_LOW delay precharge by 24 ps at tt
 and 75 ps at ss.
+
+Strike pattern with complement writes and a marker comb
+-------------------------------------------------------
+
+Two changes followed the CI run of commit 6357f30, which rejected seu_fast at sf and fs. The
+pattern now writes the complement into rows 0 to 3 before their first data write
+(doc/failures/p_section_split_at_sf.rst), and each trigger has a marker source whose comb of
+corners sits half a step after its own, so that a pause just before a corner cannot leave the
+moved step off a breakpoint. ``signoff sim signoff/batstore.toml seu_fast --corner C`` at
+commit 80ece0e, schematic, 53 cycles on the slice, 23 strikes (run folders build/lead/seu_C):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - landed
+     - bits lost
+     - sequence lost
+     - read errors
+     - worst onset error
+     - core recovery
+     - unrecovered nodes
+     - wall time
+   * - tt, 27 C
+     - 23
+     - 0
+     - 0
+     - 0
+     - 3.10 ps
+     - 1.43 ns
+     - 0
+     - 559 s
+   * - sf, -40 C
+     - 23
+     - 0
+     - 0
+     - 0
+     - 3.07 ps
+     - 1.59 ns
+     - 2
+     - 867 s
+   * - fs, -40 C
+     - 23
+     - 0
+     - 0
+     - 0
+     - 4.89 ps
+     - 1.36 ns
+     - 0
+     - 565 s
+
+The post accepted all three runs. The worst onsets are the sequence strikes on row 3 (edges 49
+and 50), which are timed from the CK of another row's read; every other strike started within
+1.5 ps of its reference. ss and ff were not rerun after the change and are judged by the next CI
+run.
+
+A single cell at sf, -40 C, 1.62 V with CK low, started from QPB at 1.23 V and QP at 1.1 V
+(build/lead/psec/hold.sp), still had QPB at 1.23 V after 100 ns and 1.26 V after 2 us, so the
+p-section's latch does not raise its high node at that temperature. The same cell written with
+the complement and then the bit (build/lead/psec, from the single-cell bench) ended one period
+after the write with the p-section split by 0.51 V.
+
+Device bypass
+-------------
+
+``.option bypass=1`` skips the evaluation of a device whose terminals have not moved. On
+macro_fast at tt, 1.8 V (build/lead/ref_tt without, build/lead/bypass/tt with, a copy of the
+configuration pointing at a copy of the deck, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - access_ns
+     - idd_ma
+     - errors
+     - analysis time
+   * - without bypass
+     - 2.1685
+     - 0.36777
+     - 0
+     - 285 s
+   * - with bypass
+     - 2.1691
+     - 0.36769
+     - 0
+     - 226 s
+
+The macro benches now use it. On seu_fast at tt (build/lead/seu_tt without, build/lead/byseu/tt
+with) bypass saved 11% of the analysis time and moved the core recovery from 1.43 ns to 1.49 ns,
+with every other figure the same, so the strike benches stay without it.
+
+Strikes on Q2, QB2, QPB and QN
+------------------------------
+
+``make seu_full`` runs the strike slice with benches/seu_full_pattern.tcl: Q2 and QB2 struck
+0.1 ns after a write, 0.1 ns after a read and one period after a write, QPB and QN one period
+after a write, each in both stored states, on cells flipped by a write first (16 strikes in 40
+cycles). Its fast-mode half at ss, -40 C, 1.62 V (build/lead/full_ss, schematic, 632 s): 16 of
+16 strikes landed, no bit lost, no read error, worst onset error 1.0 ps, core recovery 1.49 ns,
+and one struck section node not back within its window. The low-voltage half was not run,
+because seu_lv does not finish yet.
+
+Drawn column
+------------
+
+``make layout`` runs layout/column.tcl in Magic (1.3 s). It draws the bit-cell tile from the
+kit's nfet and pfet generators, then the precharge, write driver, sense amplifier and output
+latch as tiles of the same width, and steps the tile 16 times above them into the column. The
+devices of each tile lie in rows with one gate direction, the access devices and core
+pull-downs included, and the sense amplifier's input pair is drawn as two chains (A B and B A)
+with a shorted dummy at each end. Each bitline runs in metal 3 between a VSS and a VDD spine.
+``signoff run -j 2 signoff/column.toml`` (build/lead/column2, 69 s, extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - size
+     - devices
+     - DRC, LVS
+     - wiring (parasitics c)
+   * - bitcell
+     - 10.31 um by 20.215 um (215.9 um2)
+     - 28
+     - clean, match
+     - 74.7 fF
+   * - precharge
+     - 10.31 um by 2.57 um
+     - 3
+     - clean, match
+     - 7.6 fF
+   * - write_driver
+     - 10.31 um by 12.015 um
+     - 12
+     - clean, match
+     - 38.3 fF
+   * - sense_amp
+     - 10.31 um by 18.075 um
+     - 19 and 4 shorted dummies
+     - clean, match
+     - 65.7 fF
+   * - out_latch
+     - 10.31 um by 12.745 um
+     - 16
+     - clean, match
+     - 37.9 fF
+   * - column
+     - 10.31 um by 368.845 um (3939 um2)
+     - 498 and 4 dummies
+     - clean, match
+     - 1339 fF (BL 107.8, BLB 110.3)
+
+The tile is five times the plan's 7 um by 6 um, so the column's bitlines carry 108 to 110 fF of
+wiring against the 12 fF estimate of the schematic. The column's row read_split, the bitline
+split as SAE rises through 10% of the supply 1.2 ns after CK0 with no replica, read 1574 mV at
+ss, 1779 mV at tt and 1960 mV at ff (at least 120 mV). The same bench on the drawn column's
+schematic at ss (no wire load, build/lead/colsch) read 1688 mV. The planted layout fault
+(tests/cases/fault_layout.patch, XA's drain left out of the tile script's list of access
+drains) failed LVS, as it must.
+
+Extracted column in the macro, a trial
+--------------------------------------
+
+A copy of the configuration that lists the column with its layout (build/lead/ext/ext.toml)
+ran macro_fast at tt, 1.8 V. With all 16 columns extracted, the operating point fell back on
+true gmin stepping and ended at a false solution with 2 A through the supply, and the transient
+had not finished after 16 CPU-minutes (stopped). With column 0 extracted and the other columns
+schematic (cells/column_load.sp, build/lead/ext/tt1): no error, access 2.8495 ns against 2.1685 ns
+for the schematic, idd 0.38812 mA against 0.36777 mA, analysis 261 s against 226 s. Column 0 is
+now the slowest bit, because its bitlines carry about nine times the wire load that the replica
+bitline in the timing block assumes, so its split at SAE is smaller and its amplifier resolves
+later. The replica's wire load must follow the drawn bitline, and the tile should shrink first,
+before the extracted column enters the CI benches.

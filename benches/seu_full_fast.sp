@@ -1,0 +1,9 @@
+batstore strikes, fast mode at 50 MHz: 0.7 pC on Q2, QB2, QPB and QN in both states
+.param T = 20n
+.param mode_level = 0
+.param max_step = 1n
+.param comb_span = 1n
+.param comb_step = 25p
+.include $ROOT/benches/seu_full_stim.sp
+.include $ROOT/benches/seu_body.sp
+.end
