@@ -98,15 +98,13 @@ foreach {name process temperature supply mode period} $cases {
     if {[llength $pulses] == 0} { fail "$name: no write pulse in the cell_current run" }
     set width [format %.3f [tcl::mathfunc::min {*}$pulses]]
     set wait [format %.3f [expr {[tcl::mathfunc::max {*}$waits] / 1000.0}]]
-    set slot [expr {$width + 0.6 < 5.0 ? 5 : 10}]
-    if {$width + 0.6 >= $slot} { fail "$name: a $width ns pulse does not fit the bit-cell bench's slot" }
+    # The bench turns DIN 1 ns before each slot, so a pulse must end 1.55 ns before the next slot
+    set slot [expr {$width + 1.55 < 5.0 ? 5 : 10}]
+    if {$width + 1.55 >= $slot} { fail "$name: a $width ns pulse does not fit the bit-cell bench's slot" }
 
-    # The bench's first pass stops at 20 ns, before the second and third CK pulses of a 10 ns
-    # slot, and its strike times then start from zero. Stretch it over all three slots.
     set text [substitute [read_text benches/blocks/bitcell.sp] [concat $corner [list \
         {^\.param supply=\S+ period=\S+$} ".param supply=$supply period=$period" \
-        {^\.param slot=\S+ width=\S+ wait=\S+ edge=(\S+)$} ".param slot=${slot}n width=${width}n wait=${wait}n edge=\\1" \
-        {^  tran 5p 20n$} "  tran 5p [expr {4 * $slot}]n"]] bitcell]
+        {^\.param slot=\S+ width=\S+ wait=\S+ edge=(\S+)$} ".param slot=${slot}n width=${width}n wait=${wait}n edge=\\1"]] bitcell]
     run_deck $folder bitcell $text bitcell
 
     set text [substitute [read_text benches/blocks/column.sp] [concat $corner [list \

@@ -2,6 +2,8 @@ batstore strikes, fast mode at 50 MHz: 0.7 pC on Q2, QB2, QPB and QN in both sta
 .param T = 20n
 .param mode_level = 0
 .param max_step = 1n
+* Trigger corners every 25 ps across this span around each expected strike start. The span
+* covers how far a strike cycle's CK can stray from the first access that the schedule measures.
 .param comb_span = 1n
 .param comb_step = 25p
 .include $ROOT/benches/seu_full_stim.sp

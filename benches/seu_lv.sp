@@ -8,4 +8,9 @@ batstore strikes, low-voltage mode at 10 MHz: 0.7 pC on Q, QB, QP and QNB in bot
 .param comb_step = 25p
 .include $ROOT/benches/seu_stim.sp
 .include $ROOT/benches/seu_body.sp
+
+* KLU, which the slice frame asks for, stalled this deck at about 40 Newton iterations a time
+* point, even at rest, once the strike sources were in. Sparse 1.3 takes about 2. The option
+* must come after the frame's, which it overrides.
+.option sparse
 .end

@@ -106,8 +106,10 @@ lappend text ""
 # last one, so the comb carries the moved step onto a breakpoint, the idle time keeps its long
 # steps and every strike starts where its CK puts it. A pause that falls a fraction of a
 # picosecond before a corner drops that corner, and the chain with it, so a marker source
-# carries a second comb half a step later and takes the same moved step. Vectors made with let
-# belong to the plot of their run, so the struck run makes its own levels.
+# carries a second comb half a step later and takes the same moved step. The moved step goes in
+# as a vector, because a value written into a command with $& keeps six digits, which is 10 ps
+# past the first microsecond. Vectors made with let belong to the plot of their run, so the
+# struck run makes its own levels.
 set first [first_accesses]
 set prefix [expr {[tcl::mathfunc::max {*}[dict values $first]] + 2}]
 lappend text ".control"
@@ -155,6 +157,7 @@ foreach strike [seu::strikes] {
         lappend text "let low = 0.1*supply"
         lappend text "let half = 0.5*supply"
         lappend text "let edge = $edge"
+        lappend text "let corner = vector(6)"
     }
     set command resume
     lappend text "delete all"
@@ -172,9 +175,9 @@ foreach strike [seu::strikes] {
         set delay [expr {$when eq "after" ? $seu::after_delay : "period"}]
         lappend text "let start = reference$index + $delay"
     }
-    lappend text "let finish = start + 1p"
-    lappend text "alter @vtrig$index\[pwl\] = \[ 0 0 \$&start 0 \$&finish 1 \]"
-    lappend text "alter @vmark$index\[pwl\] = \[ 0 0 \$&start 0 \$&finish 1 \]"
+    lappend text "let step = (corner eq 2)*start + (corner eq 4)*(start + 1p) + (corner eq 5)"
+    lappend text "alter @vtrig$index\[pwl\] = step"
+    lappend text "alter @vmark$index\[pwl\] = step"
     incr index
 }
 lappend text resume

@@ -204,3 +204,38 @@ Review of the first circuit
      - seu_fast at sf (the landing check refused two QP strikes before the pattern change);
        doc/failures/p_section_split_at_sf.rst (exists); recovery_fast and recovery_lv (stretch,
        CI).
+   * - 20
+     - Strike onsets still missed their references now and then (11.4 ps at fs in CI, 14.7 ps
+       at ss in low-voltage mode, 9.9 ps at ff). The deck wrote each moved step into its alter
+       command with $&, which keeps six digits: 10 ps past the first microsecond, and a step
+       with equal start and finish.
+     - medium
+     - The moved step goes into the source as a vector, at full precision.
+     - seu_fast and seu_lv at every corner, the post's 10 ps onset check (CI).
+   * - 21
+     - The low-voltage strike bench never finished: KLU stalled at 35 to 50 Newton iterations a
+       time point on the slice with its strike circuits, even while reset held every node.
+     - high
+     - The low-voltage strike deck selects Sparse 1.3.
+     - seu_lv at every corner (CI); doc/failures/seu_lv_klu.rst.
+   * - 22
+     - The drawn column's bitlines carry 83 to 89 fF of wiring against the 12 fF estimate that
+       the schematic and the replica bitline use; with column 0 extracted the access at tt grew
+       by 31%.
+     - high
+     - Not fixed. The tile was redrawn from 216 to 144 um2; the replica's wire load must follow
+       the drawn bitline before the extracted column enters the macro benches.
+     - signoff/column.toml (CI); doc/records.rst, "Extracted column in the macro, a trial"
+       (recorded); column_extracted in signoff/pending.
+   * - 23
+     - The fast-mode write ratio misses 0.7 at sf, -40 C, 1.62 V on 19 of 40 samples (mean
+       0.687), because the write pulse was tuned at ss.
+     - high
+     - Not fixed: the write capacitance of the replica must be tuned at sf and the macro rerun.
+     - make write_fast_mismatch (recorded); doc/failures/write_fast_at_sf.rst;
+       write_fast_mismatch in signoff/pending.
+   * - 24
+     - The WLEN-to-address margin is 148 ps at ff, -40 C, 1.98 V against the design's 150 ps.
+     - low
+     - Not fixed: one more inverter pair in the WLEN delay is proposed.
+     - benches/blocks/timing.sp at the crossings (recorded); doc/failures/address_margin_ff_cold.rst.

@@ -8,6 +8,9 @@ run named beside each figure is the one that made it.
 Product cell beside the published 18-transistor cell
 ----------------------------------------------------
 
+This record was made with the 24-transistor cell. The rerun with the 28-transistor cell is
+further down, under the same title with "28-transistor cell" added.
+
 ``benches/blocks/cell_compare.sp`` writes the complement and then the bit into each cell with its
 own drivers and bitlines, with the write drivers waiting for the sections as they do in the macro,
 and strikes Q with 0.7 pC (outgoing when Q is high, incoming when low) 0.1 ns and one clock
@@ -1108,11 +1111,75 @@ schematic at ss (no wire load, build/lead/colsch) read 1688 mV. The planted layo
 (tests/cases/fault_layout.patch, XA's drain left out of the tile script's list of access
 drains) failed LVS, as it must.
 
+Denser bit-cell tile
+--------------------
+
+After the first cut above, the bit-cell tile was redrawn in layout/bitcell.tcl with the same five rows of devices and the
+same metal 3 spines, and with fewer routing tracks. Row B now holds the core pull-ups and the
+p-section in one diffusion from MP0 to MP3 (the set stacks, P3 and P5 share their contacts,
+and CK sits in the middle), and row D holds the n-section in the same way. Row C keeps every
+access device and core pull-down in one gate direction and now runs VSS, Q, BL, Q2, VSS,
+QB2, BLB, QB, VSS from left to right. A net's gates and drains in a channel share one track,
+several nets with disjoint spans share a track, and CK and CKB run across the tile on one
+track each, in the channel of the access gates. The drawing script now stops if a riser passes
+another net's gate pad, and merges a net's pads that sit closer than metal 1 spacing allows.
+The tile went from 42 tracks to 25. The periphery tiles are unchanged.
+
+``signoff run -j 1 signoff/column.toml``, extracted layout, before (build/tile/before, the
+scripts of commit 77de51f, 2 min 25 s wall, 0.48 GB peak) and after (build/tile/after,
+1 min 44 s wall, 0.48 GB peak). Both passed every check, and the planted layout fault failed
+LVS in both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - before
+     - after
+   * - bit-cell tile, drawn
+     - 10.31 um by 20.215 um
+     - 10.31 um by 13.495 um
+   * - bitcell.area_um2
+     - 215.9
+     - 144.13
+   * - column, drawn
+     - 10.31 um by 368.845 um
+     - 10.31 um by 261.325 um
+   * - column.area_um2
+     - 3939.3
+     - 2791
+   * - bitcell.wiring_fF
+     - 74.7
+     - 56.8
+   * - BL wiring, whole column
+     - 107.8 fF
+     - 83.0 fF
+   * - BLB wiring, whole column
+     - 110.3 fF
+     - 89.1 fF
+   * - read_split at tt, 1.8 V, 27 C
+     - 1779 mV
+     - 1791 mV
+   * - read_split at ss, 1.62 V, -40 C
+     - 1574 mV
+     - 1600 mV
+   * - read_split at ff, 1.98 V, 125 C
+     - 1960 mV
+     - 1971 mV
+
+The bitline figures are the sums of every capacitor on BL and on BLB in the extracted column
+netlist (build/tile/*/netlists/column.spice). The tile is 67% of its old height and area, not
+the half that was aimed at. The bitlines are now 6 fF apart, against 2.5 fF before, because
+BLB joins its spine through a 3.3 um metal 2 jog in the tile's second channel and BL through a
+1.6 um one. Not run: the macro benches with the new column, and any change to the replica
+bitline's wire load. ``signoff run -j 1 signoff/column.toml`` on the committed scripts afterwards
+(build/lead/column3, 134 s) passed again with the same figures.
+
 Extracted column in the macro, a trial
 --------------------------------------
 
 A copy of the configuration that lists the column with its layout (build/lead/ext/ext.toml)
-ran macro_fast at tt, 1.8 V. With all 16 columns extracted, the operating point fell back on
+ran macro_fast at tt, 1.8 V, with the first tile (bitlines of 108 to 110 fF). With all 16 columns extracted, the operating point fell back on
 true gmin stepping and ended at a false solution with 2 A through the supply, and the transient
 had not finished after 16 CPU-minutes (stopped). With column 0 extracted and the other columns
 schematic (cells/column_load.sp, build/lead/ext/tt1): no error, access 2.8495 ns against 2.1685 ns
@@ -1120,4 +1187,519 @@ for the schematic, idd 0.38812 mA against 0.36777 mA, analysis 261 s against 226
 now the slowest bit, because its bitlines carry about nine times the wire load that the replica
 bitline in the timing block assumes, so its split at SAE is smaller and its amplifier resolves
 later. The replica's wire load must follow the drawn bitline, and the tile should shrink first,
-before the extracted column enters the CI benches.
+before the extracted column enters the CI benches. The denser tile was not tried in the macro.
+
+Block benches at the crossings
+------------------------------
+
+``make march_crossings`` (``tclsh benches/march_crossings.tcl OUT_DIR [CASE ...]``) runs each
+block's shortest bench once at four crossings of the specification's ranges. The script first
+runs ``benches/blocks/cell_current.sp`` and takes the CK pulse and WEP wait that the real timing
+block makes there, then gives them to ``benches/blocks/bitcell.sp``. Every figure below is from
+the schematic with estimated wire loads, with the block cells as in commit f28b62d. During the
+runs ``git diff --stat -- cells/`` showed only a comment changed in ``cells/column.sp``, and the
+later commit 77de51f changed no cell that these benches include.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - process, temperature, supply, mode, period
+     - what it looks for
+   * - ff_hot_1v62
+     - ff, 125 C, 1.62 V, fast, 20 ns
+     - hold and races at the fast mode's lowest supply
+   * - ff_hot_1v4
+     - ff, 125 C, 1.4 V, low-voltage, 100 ns
+     - hold and races at the low-voltage mode's lowest supply
+   * - ss_hot_1v4
+     - ss, 125 C, 1.4 V, low-voltage, 100 ns
+     - leakage against the dynamic nodes over one period
+   * - ff_cold_1v98
+     - ff, -40 C, 1.98 V, fast, 20 ns
+     - decoder and WLEN races
+
+The first pass (``tclsh benches/march_crossings.tcl build/cross/crossings``, two cases at a time)
+finished every run except the bit-cell bench at ff_hot_1v4, whose flip-time measurement failed.
+Both bit-cell failures of the crossings (this one and the earlier ss_hot_1v4 one) were faults of
+the bench, described with their fixes in doc/failures/bitcell_bench_slots.rst. The four bit-cell
+decks were then written by the fixed script (a dry run that replayed the first pass's
+cell_current logs, so the same pulse and wait) and run with ``ngspice -b`` in
+build/cross/rerun. The timing block bench (``benches/blocks/timing.sp``) is not part of
+``make march_crossings``. It was run by hand at ss_hot_1v4 and ff_cold_1v98 with the same
+``.lib``, ``.temp`` and ``vdd`` edits (build/cross/timing), and not at the two ff_hot crossings.
+
+Every check that the benches make passed at every crossing, and no block stopped working. One
+design target was missed: the timing block's address margin at ff_cold_1v98 (148 ps against
+the 150 ps of the design review, doc/failures/address_margin_ff_cold.rst).
+
+.. list-table:: cell_current: timing block, one row driver, a metered cell and a 16-cell column
+   :header-rows: 1
+
+   * - figure
+     - ff_hot_1v62
+     - ff_hot_1v4
+     - ss_hot_1v4
+     - ff_cold_1v98
+   * - CK pulse (write)
+     - 1.849 ns
+     - 4.162 ns
+     - 5.791 ns
+     - 1.439 ns
+   * - WEP wait
+     - 653 ps
+     - 882 ps
+     - 1196 ps
+     - 441 ps
+   * - flip from CK rising
+     - 870 to 873 ps
+     - 1158 to 1163 ps
+     - 1588 to 1596 ps
+     - 570 ps
+   * - worst flip over pulse (cell in the column)
+     - 0.481
+     - 0.285
+     - 0.283
+     - 0.402
+   * - sections not set 20 ns after a flipping write
+     - 0
+     - 0
+     - 0
+     - 0
+   * - cell supply current 20 ns after a write
+     - 0.088 uA
+     - 0.076 uA
+     - 0.075 uA
+     - 0.054 uA
+
+.. list-table:: bitcell: one cell, 0.7 pC on each of its eight nodes in both states, 48 strikes
+   :header-rows: 1
+
+   * - figure
+     - ff_hot_1v62
+     - ff_hot_1v4
+     - ss_hot_1v4
+     - ff_cold_1v98
+   * - slot
+     - 5 ns
+     - 10 ns
+     - 10 ns
+     - 5 ns
+   * - write flip from CK at 50%
+     - 841 ps
+     - 1121 ps
+     - 1557 ps
+     - 548 ps
+   * - read split 100 ps after CK rises
+     - 690 mV
+     - 389 mV
+     - 199 mV
+     - 1562 mV
+   * - bits lost
+     - 0 of 48
+     - 0 of 48
+     - 0 of 48
+     - 0 of 48
+   * - strikes landed
+     - 48
+     - 48
+     - 48
+     - 48
+   * - sections inverted
+     - 0
+     - 0
+     - 0
+     - 0
+   * - worst core-node recovery
+     - 1.19 ns
+     - 1.36 ns
+     - 1.60 ns
+     - 1.10 ns
+   * - worst section-node recovery
+     - 2.66 ns
+     - 3.02 ns
+     - 3.57 ns
+     - 2.14 ns
+
+.. list-table:: column: rows 0 and 15 written and read, one period of hold before the last two reads
+   :header-rows: 1
+
+   * - figure
+     - ff_hot_1v62
+     - ff_hot_1v4
+     - ss_hot_1v4
+     - ff_cold_1v98
+   * - wrong reads
+     - 0 of 4
+     - 0 of 4
+     - 0 of 4
+     - 0 of 4
+   * - split at SAE
+     - 68.5 to 70.0 mV
+     - 16.4 to 18.2 mV
+     - -0.34 to 0.00 mV
+     - 234.6 to 241.6 mV
+   * - SAE to Q
+     - 392 to 396 ps
+     - 512 to 520 ps
+     - 808 to 859 ps
+     - 272 to 284 ps
+
+.. list-table:: row_decoder: 16 decoded pulses, one row of 16 cells, strikes on a row in hold
+   :header-rows: 1
+
+   * - figure
+     - ff_hot_1v62
+     - ff_hot_1v4
+     - ss_hot_1v4
+     - ff_cold_1v98
+   * - decode errors
+     - 0
+     - 0
+     - 0
+     - 0
+   * - WLEN to CK rise, fall
+     - 0.276, 0.241 ns
+     - 0.352, 0.305 ns
+     - 0.480, 0.414 ns
+     - 0.182, 0.172 ns
+   * - CK to CKB skew
+     - 49 ps
+     - 61 ps
+     - 73 ps
+     - 17 ps
+   * - latch reopen margin
+     - 220 ps
+     - 283 ps
+     - 506 ps
+     - 182 ps
+   * - CK lifted by 0.7 pC on a row in hold
+     - 0.217 V
+     - 0.275 V
+     - 0.332 V
+     - 0.077 V
+   * - CKB pulled down by 0.7 pC
+     - 0.106 V
+     - 0.132 V
+     - 0.162 V
+     - 0.081 V
+
+.. list-table:: ctrl: reset, one access and one idle cycle on the kit cells
+   :header-rows: 1
+
+   * - figure
+     - ff_hot_1v62
+     - ff_hot_1v4
+     - ss_hot_1v4
+     - ff_cold_1v98
+   * - errors
+     - 0
+     - 0
+     - 0
+     - 0
+   * - CLK to GCLK
+     - 0.226 ns
+     - 0.280 ns
+     - 0.458 ns
+     - 0.162 ns
+   * - CLK to address
+     - 0.453 ns
+     - 0.570 ns
+     - 0.962 ns
+     - 0.326 ns
+   * - GCLK rise time
+     - 73 ps
+     - 86 ps
+     - 108 ps
+     - 57 ps
+
+.. list-table:: timing: the timing block with the decoder, one row and column 0's read paths, both modes
+   :header-rows: 1
+
+   * - figure
+     - ss_hot_1v4
+     - ff_cold_1v98
+   * - access errors, reset recovery errors
+     - 0, 0
+     - 0, 0
+   * - GCLK to WLEN
+     - 1.614 ns
+     - 0.575 ns
+   * - GCLK to SAE, fast and low-voltage read
+     - 2.908, 4.862 ns
+     - 1.035, 2.118 ns
+   * - WLEN pulse, fast read and write
+     - 1.720, 3.237 ns
+     - 0.622, 1.442 ns
+   * - WLEN pulse, low-voltage read and write
+     - 3.700, 5.751 ns
+     - 1.717, 2.898 ns
+   * - split at SAE, fast and low-voltage read
+     - 1437, 1443 mV
+     - 2039, 2044 mV
+   * - precharge release after RWL below 10%
+     - 815 ps
+     - 276 ps
+   * - address margin (design target 150 ps)
+     - 377 ps
+     - 148 ps (missed)
+
+Each timing run also prints 24 lines of ``Error: measure cross when(WHEN) : out of interval``.
+They come from the address-margin search, which looks for a crossing on each of the eight
+predecoded lines, and half of them do not switch in a given access. The bench sets the value to
+zero before each search, so those lines do not count. The same lines stop
+``make march_crossings`` from taking this bench as it stands.
+
+
+What the passes leave open
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The column bench fires SAE at a fixed time after its CK input, chosen at tt for about 120 mV of
+split. At the crossings CK reaches the cell later against SAE, and at ss_hot_1v4 SAE fired with
+no split at all (within 0.34 mV). The reads were still right, because the amplifier's input pair
+keeps steering while the slow latch regenerates (808 to 859 ps to Q), and with no mismatch the
+smallest split wins. So at 125 C and 1.4 V this bench shows no read margin, and its zero errors
+are not evidence of one. The timing block bench, which fires SAE from the replica bitline, read
+a split of 1443 mV at SAE at ss_hot_1v4 in low-voltage mode, so the real read path has margin
+there. That bench reduces column 0 to its read paths and has no leaking cells on the bitlines.
+
+A 0.7 pC strike on a set-device diffusion of a row in hold lifted that row's CK by 0.33 V at
+ss_hot_1v4, against 0.21 V quoted for the first cut at its corners. The row decoder bench prints
+this level and judges nothing by it. The strike benches strike CK at ff, 125 C only at 1.62 V
+(0.22 V here), and no bench checks the cells of a row whose CK is struck at 125 C and 1.4 V.
+
+The p-section's high node is dynamic only where the latch PMOS is starved. At ff_cold_1v98 the
+low node of the p-section sat at 1.04 to 1.12 V against 1.98 V, so the latch PMOS had about
+0.9 V of gate drive and held the high node. That node left each access 0.1 V above VDD (2.08 V
+0.1 ns after the write and after the read) and was back to 1.986 V one 20 ns period later. At
+the 125 C crossings it was at VDD within a period. No crossing showed a section left unset, and
+every strike in the bit-cell bench follows a write that flips the cell, so no crossing exercises
+a non-flipping write of a cell whose high p-node has drooped (doc/failures/p_section_split_at_sf.rst).
+
+Run times
+~~~~~~~~~
+
+Wall time of each run, one ngspice thread, two runs at a time on a shared machine. Peak memory:
+cell_current 0.88 GB, column 0.70 GB, row_decoder 0.60 GB, ctrl 0.83 GB, bitcell 0.15 GB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - ff_hot_1v62
+     - ff_hot_1v4
+     - ss_hot_1v4
+     - ff_cold_1v98
+   * - cell_current
+     - 252 s
+     - 551 s
+     - 570 s
+     - 234 s
+   * - bitcell (rerun)
+     - 98 s
+     - 174 s
+     - 180 s
+     - 105 s
+   * - column
+     - 89 s
+     - 149 s
+     - 143 s
+     - 75 s
+   * - row_decoder
+     - 98 s
+     - 90 s
+     - 93 s
+     - 99 s
+   * - ctrl
+     - 73 s
+     - 68 s
+     - 59 s
+     - 69 s
+   * - timing
+     - not run
+     - not run
+     - 731 s, 1.50 GB
+     - 802 s, 1.50 GB
+
+Bench guards
+~~~~~~~~~~~~
+
+Two copies of the fixed bit-cell deck checked its new guards at tt (build/cross/guards). With
+a 4.162 ns pulse in a 5 ns slot it stopped before simulating (``Error: DIN margin of -4.12E-10 s
+after the first CK pulse is under 0.3 ns``). With the read's CK fall measured as a fourth
+fall that does not exist, it stopped after the first strike-free pass (``Error: CK edges missing
+from the strike-free pass of bit 1``).
+
+Product cell beside the published 18-transistor cell, 28-transistor cell
+------------------------------------------------------------------------
+
+``benches/blocks/cell_compare.sp`` was run again with the present 28-transistor cell (set
+stacks), block cells as in commit f28b62d. tt: ``ngspice -b benches/blocks/cell_compare.sp``
+(build/cross/compare2_tt, 27 s, 0.26 GB). ss: the same deck with the ``.lib`` section ss,
+``.temp -40`` and ``.param supply=1.4 period=100n width=5.9n wait=1.7n`` (build/cross/compare2_ss,
+40 s, 0.26 GB). Schematic, one cell of each kind with its own drivers and bitlines, 0.7 pC on Q.
+The deck now puts a solver time point on each strike's start, its node names say NEW and OLD
+instead of the transistor counts, and a run whose strike-free pass finds no CK fall stops with
+an error. A first pair of runs without the time point (build/cross/compare_tt and compare_ss)
+gave the same verdicts and the same levels one period after the access within 10 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - strike
+     - product cell (28 T)
+     - published cell (18 T)
+   * - tt, 27 C, 1.8 V
+     - 0.1 ns after CK falls, both states
+     - kept
+     - flipped
+   * - tt, 27 C, 1.8 V
+     - one period (20 ns) after, both states
+     - kept
+     - flipped
+   * - ss, -40 C, 1.4 V
+     - 0.1 ns after CK falls, both states
+     - kept
+     - flipped
+   * - ss, -40 C, 1.4 V
+     - one period (100 ns) after, both states
+     - kept
+     - flipped
+
+Section levels one period after the access with Q = 1 stored (the Q = 0 case agrees within
+1 mV):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - cell
+     - QP (low)
+     - QNB (high)
+     - P6 overdrive
+     - N2 overdrive
+   * - tt, 1.8 V
+     - product
+     - 0.96 V
+     - 1.05 V
+     - -0.07 V
+     - +0.51 V
+   * - tt, 1.8 V
+     - published
+     - 0.94 V
+     - 1.11 V
+     - -0.02 V
+     - +0.54 V
+   * - ss, -40 C, 1.4 V
+     - product
+     - 0.93 V
+     - 0.69 V
+     - -0.54 V
+     - +0.06 V
+   * - ss, -40 C, 1.4 V
+     - published
+     - 0.93 V
+     - 0.74 V
+     - -0.54 V
+     - +0.09 V
+
+Against the 24-transistor record the verdicts are the same. With the stacks the product cell's
+section levels one period after the access are 20 to 30 mV lower, its P6 overdrive moved from
+-0.10 V to -0.07 V at tt and from -0.57 V to -0.54 V at ss, and its N2 overdrive from +0.54 V to
++0.51 V and from +0.09 V to +0.06 V. 0.1 ns after CK falls the product cell's sections still sit
+near their access levels (QP 1.62 V, QNB 0.45 V at tt, and 1.36 V, 0.37 V at ss), so both of
+its state-redundant devices are off and the core holds the bit alone.
+
+A copy of the deck with the CK fall it measures moved to a third fall, which does not exist,
+stopped after its first pass (``Error: no second CK fall in the strike-free pass``,
+build/cross/guards).
+
+Mismatch runs outside CI
+------------------------
+
+Both runs used the column slice, schematic with estimated wire loads, the kit's mismatch models
+with signoff's fixed seeds, two samples at a time. The fast-mode run started at commit f28b62d
+and the 200-sample run at commit 77de51f. The cell netlists that signoff wrote for the samples
+were the same in both runs and in every sample, and the slice and post files did not change
+between the two commits. Figures are from each sample's post log, because neither
+run left a figure in spec/values.csv (see below).
+
+Fast-mode write ratio, 40 samples at ss and sf
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim benches/mismatch_fast_signoff.toml mismatch_fast -j 2 --out
+build/cross/write_fast_mismatch``, -40 C, 1.62 V, 38.5 minutes for 80 samples (ss 36 to 85 s a
+sample, mean 49 s; sf 52 to 97 s, mean 66 s), 1.40 GB a run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - write_ratio worst (sample)
+     - mean
+     - sigma
+     - samples over 0.7
+     - margin_mv least, mean
+   * - ss
+     - 0.599 (23)
+     - 0.558
+     - 0.022
+     - 0 of 40
+     - 1553.6, 1609.3 mV
+   * - sf
+     - 0.754 (15)
+     - 0.687
+     - 0.036
+     - 19 of 40
+     - 1534.1, 1602.0 mV
+
+The row write_fast_mismatch (limit 0.7) is missed at sf (doc/failures/write_fast_at_sf.rst).
+signoff reported it as not measured, because the posts of ss samples 24, 25 and 26 failed
+(``no column 'xdut.xcol0.xcell0_q' in the waveform file``). Those three ran within the same
+minute, most likely while the post script in the working tree was being changed for the
+extracted column's flat node names. Their waveform files hold the schematic names like every
+other sample. The present post, run by hand on them (``SIGNOFF_DIR=... SIGNOFF_VDD=1.62 tclsh
+benches/mismatch_post.tcl``), read 0.566, 0.554 and 0.540. The ss figures above include them.
+
+Low-voltage rows on 200 samples, cut short
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim benches/mismatch_200_signoff.toml mismatch_lv --corner ss --samples 200 -j 2
+--out build/cross/mismatch_200``, ss, -40 C, 1.4 V. The run was stopped after 43 minutes with
+samples 1 to 92 finished (27 to 84 s a sample, mean 55 s, 1.40 GB a run), so signoff wrote no
+report. 91 samples gave figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - 91 samples
+   * - write_ratio, worst (sample 92)
+     - 0.7
+     - 0.486
+   * - write_ratio, mean and sigma
+     -
+     - 0.390, 0.036
+   * - samples over 0.7
+     -
+     - 0
+   * - margin_mv, least (sample 39)
+     -
+     - 1296.4 mV
+   * - margin_mv, mean and sigma
+     -
+     - 1362.9, 24.6 mV
+   * - margin_lv, sigma over mean
+     - 0.1666
+     - 0.0180
+
+Both rows are met on the samples that ran. Sample 46 gave no figure: its operating point fell
+back on gmin stepping and started CLK, CK0 and CK15 high, so the post counted a clock edge at
+0.02 ns and found no CK0 in what it took for the first write (``no CK0 in the write of cycle
+0``). Its waveforms show both writes flipping their cells and SAE firing for both reads. Read
+from the saved waveforms at half supply, the first write flipped its cell 2.75 ns into a 5.11 ns pulse
+(0.54), and that pulse was 1.27 ns shorter than in sample 45, so the bad start also reached the
+timing block. This is the operating-point fault of doc/failures/mismatch_operating_point.rst, and
+it stays a listed miss of this run. Samples 93 to 200 were not run.

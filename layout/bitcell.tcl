@@ -4,67 +4,73 @@ source [file join [file dirname [info script]] draw.tcl]
 
 begin_tile bitcell
 
+# Spines of the storage nodes and CK. The order keeps each net's jogs short, so most tracks
+# carry two or three nets.
+array set slot {Q 5 QB 6 QN 7 QNB 8 QPB 9 Q2 10 CK 11 QB2 12 QP 13}
+
 # Sources and drains rise in metal 1 to the channel above their row and gates drop in local
-# interconnect to the channel below. Each channel lists the gates of the row above first, then
-# the sources and drains of the row below, so no metal 1 riser ever passes a gate pad.
+# interconnect to the channel below. A net's gates and drains share its track. The order of the
+# tracks keeps every riser clear of the gate pads on the tracks it passes.
 set_tracks 0 {Q+QB VDD}
-set_tracks 1 {QP QPB   Q+QP VDD QB Q2 QB2 QPB CK}
-set_tracks 2 {QB2 Q QB Q2 QP QPB   BL+BLB Q Q2 QB QB2 VSS}
-set_tracks 3 {CK QB Q2 QB2 Q   QNB VSS QN CKB}
-set_tracks 4 {QN QNB Q+QB Q2 QB2   Q+QB VSS}
-set_tracks 5 {QN QNB}
+set_tracks 1 {VDD QB+CK+QB2 QPB+Q QP Q2}
+set_tracks 2 {QP Q QB+BL Q2 QB2 VSS BLB+QPB}
+set_tracks 3 {CK Q2+Q+QNB CKB VSS QB+QN QB2}
+set_tracks 4 {QN+QNB VSS+Q2+QB2 Q QB}
+set_tracks 5 {QN+QNB}
+set port_channel(CK) 3
+set port_channel(CKB) 3
 
 # row A: long state-redundant pull-ups
 set yA [row_y 0 p 0.42]
-chain [u 2.69] $yA {
+chain [u 3.09] $yA {
     {P6 p 0.42 4.0 0 0}
     {P2 p 0.42 4.0 1 abut}
 }
 
-# row B: core pull-ups, p-section latch and set stacks
+# row B: core pull-ups and the p-section, which shares one diffusion from MP0 to MP3
 set yB [row_y 1 p 0.42]
-chain [u 0.815] $yB {
-    {MP0 p 0.42 0.25 0 0}
-    {MP1 p 0.42 0.25 1 abut}
-    {MP2 p 0.42 0.25 0 0.27}
-    {MP3 p 0.42 0.25 1 abut}
-    {P3 p 0.42 0.40 0 0.27}
-    {P5 p 0.42 0.40 1 abut}
-    {P1 p 0.42 0.40 0 0.27}
-    {P1B p 0.42 0.40 0 abut}
-    {P4 p 0.42 0.40 0 0.27}
+chain [u 2.3] $yB {
+    {MP1 p 0.42 0.25 0 0}
+    {MP2 p 0.42 0.25 1 abut}
+    {MP0 p 0.42 0.25 0 0.27}
+    {P3 p 0.42 0.40 1 abut}
+    {P1B p 0.42 0.40 1 abut}
+    {P1 p 0.42 0.40 1 abut}
+    {P4 p 0.42 0.40 0 abut}
     {P4B p 0.42 0.40 0 abut}
+    {P5 p 0.42 0.40 0 abut}
+    {MP3 p 0.42 0.25 1 abut}
 }
 
 # row C: access devices and core pull-downs, every gate in the same direction
 set yC [row_y 2 n 1.0]
-chain [u 0.79] $yC {
-    {XA n 0.65 0.20 0 0}
+chain [u 0.75] $yC {
+    {MN0 n 1.0 0.15 1 0}
+    {XA n 0.65 0.20 0 0.27}
     {XC n 0.65 0.20 1 abut}
-    {XB n 0.65 0.20 0 0.27}
-    {XD n 0.65 0.20 1 abut}
-    {MN0 n 1.0 0.15 0 0.27}
-    {MN1 n 1.0 0.15 0 0.27}
     {MN2 n 1.0 0.15 0 0.27}
-    {MN3 n 1.0 0.15 0 0.27}
+    {MN3 n 1.0 0.15 1 0.27}
+    {XD n 0.65 0.20 0 0.27}
+    {XB n 0.65 0.20 1 abut}
+    {MN1 n 1.0 0.15 0 0.27}
 }
 bridge XA XC
-bridge XB XD
+bridge XD XB
 
-# row D: n-section latch and set stacks
+# row D: the n-section in one diffusion
 set yD [row_y 3 n 0.42]
-chain [u 0.99] $yD {
-    {N3 n 0.42 0.60 0 0}
-    {N5 n 0.42 0.60 1 abut}
-    {N1 n 0.42 0.60 0 0.27}
-    {N1B n 0.42 0.60 0 abut}
-    {N4 n 0.42 0.60 0 0.27}
+chain [u 4.9] $yD {
+    {N3 n 0.42 0.60 1 0}
+    {N1B n 0.42 0.60 1 abut}
+    {N1 n 0.42 0.60 1 abut}
+    {N4 n 0.42 0.60 0 abut}
     {N4B n 0.42 0.60 0 abut}
+    {N5 n 0.42 0.60 0 abut}
 }
 
 # row E: long state-redundant pull-downs
 set yE [row_y 4 n 0.42]
-chain [u 2.69] $yE {
+chain [u 2.74] $yE {
     {N6 n 0.42 4.0 0 0}
     {N2 n 0.42 4.0 1 abut}
 }
@@ -73,24 +79,22 @@ chain [u 2.69] $yE {
 sd P6 D Q 0;  sd P6 S VDD 0;  sd P2 D QB 0
 gate P6 QP 1; gate P2 QPB 1
 
-foreach {dev d g s} {MP0 Q QB2 VDD  MP1 QB Q VDD  MP2 Q2 QB VDD  MP3 QB2 Q2 VDD
-                     P3 QPB QP VDD  P5 QP QPB VDD} {
-    sd $dev D $d 1; sd $dev S $s 1; gate $dev $g 2
-}
-sd P1 D CK 1;  gate P1 Q 2;  gate P1B Q2 2;  sd P1B S QPB 1
-sd P4 D CK 1;  gate P4 QB 2; gate P4B QB2 2; sd P4B S QP 1
-tie_after P4B n VDD 1
+foreach {dev d g} {MP1 QB Q  MP2 Q2 QB  MP0 Q QB2  MP3 QB2 Q2} { sd $dev D $d 1; gate $dev $g 2 }
+foreach dev {MP1 MP0 MP3} { sd $dev S VDD 1 }
+sd P3 D QPB 1;  sd P1 D CK 1;  sd P5 D QP 1
+foreach {dev g} {P3 QP  P1B Q2  P1 Q  P4 QB  P4B QB2  P5 QPB} { gate $dev $g 2 }
+tie n [expr {[lindex $terminal(MP1,D) 0] - [u 0.62]}] $yB VDD 1
 
-foreach {dev d s} {XA Q BL  XC Q2 BL  XB QB BLB  XD QB2 BLB} { sd $dev D $d 2; sd $dev S $s 2 }
-gate XA CK 3; gate XB CK 3
-foreach {dev d g} {MN0 Q QB  MN1 QB Q2  MN2 Q2 QB2  MN3 QB2 Q} {
-    sd $dev D $d 2; sd $dev S VSS 2; gate $dev $g 3
+foreach {dev d s g} {MN0 Q VSS QB  MN2 Q2 VSS QB2  MN3 QB2 VSS Q  MN1 QB VSS Q2} {
+    sd $dev D $d 2; sd $dev S $s 2; gate $dev $g 3
 }
+foreach {dev d s} {XA Q BL  XC Q2 BL  XD QB2 BLB  XB QB BLB} { sd $dev D $d 2 }
+sd XA S BL 2;  sd XD S BLB 2
+gate XA CK 3; gate XD CK 3
 
-foreach {dev d g} {N3 QNB QN  N5 QN QNB} { sd $dev D $d 3; sd $dev S VSS 3; gate $dev $g 4 }
-sd N1 D CKB 3;  gate N1 Q 4;  gate N1B Q2 4;  sd N1B S QNB 3
-sd N4 D CKB 3;  gate N4 QB 4; gate N4B QB2 4; sd N4B S QN 3
-tie_after N4B p VSS 3
+sd N3 D QNB 3;  sd N3 S VSS 3;  sd N1 D CKB 3;  sd N5 D QN 3;  sd N5 S VSS 3
+foreach {dev g} {N3 QN  N1B Q2  N1 Q  N4 QB  N4B QB2  N5 QNB} { gate $dev $g 4 }
+tie p [expr {[lindex $terminal(N3,S) 0] - [u 0.62]}] $yD VSS 3
 
 sd N6 D Q 4;  sd N6 S VSS 4;  sd N2 D QB 4
 gate N6 QN 5; gate N2 QNB 5

@@ -5,7 +5,6 @@
 # see the same neighbours. OUT and OUTB pass from the sense amplifier into the output latch.
 array set slot {
     VSS {0 4} BL 1 VDD 2 BLB 3
-    Q 5 QB2 6 QB 7 Q2 8 CK 9 QPB 10 QP 11 QN 12 QNB 13
     DIN 5 WEP 6 DIN_N 7 WEP_N 8
     LATCH 5 LATCHB 6 SIDE 7 SIDEB 8 SAE 9 LATCH_N 10 LATCHB_N 11 OUT 12 OUTB 13
     Q 5 RST 6 SET 7 HOLD_N 8 RST_N 9
@@ -142,6 +141,7 @@ proc sd {dev term net channel} {
     rect m1 [expr {$x - 14}] $y [expr {$x + 14}] $ty
     via1_at $x $ty
     lappend joins($channel,$index,$net) $x
+    lappend ::risers($channel) [list $x $index $net]
 }
 
 # Gate down to its net's track, in local interconnect
@@ -155,6 +155,7 @@ proc gate {dev net channel} {
     mcon_at $x $ty
     via1_at $x $ty
     lappend joins($channel,$index,$net) $x
+    lappend ::pads($channel) [list $x $index $net]
 }
 
 # A tie, wired like a source
@@ -166,11 +167,58 @@ proc tie {kind x y net channel} {
     rect m1 [expr {$x - 14}] $y [expr {$x + 14}] $ty
     via1_at $x $ty
     lappend joins($channel,$index,$net) $x
+    lappend ::risers($channel) [list $x $index $net]
+}
+
+# A riser passes every track below its own. Where a gate's pad sits on one of those tracks,
+# the two must keep metal 1 spacing, because a net's gates and drains may share a track.
+proc check_risers {} {
+    foreach channel [array names ::risers] {
+        if {![info exists ::pads($channel)]} { continue }
+        foreach riser $::risers($channel) {
+            lassign $riser x index net
+            foreach pad $::pads($channel) {
+                lassign $pad px pindex pnet
+                if {$pnet ne $net && $pindex > $index && abs($px - $x) < 74} {
+                    error "channel $channel: riser of $net at [um $x] passes the gate pad of $pnet"
+                }
+            }
+        }
+    }
+}
+
+# Joins of one net on one track that sit closer than metal 1 spacing allows are merged in
+# metal 1. No riser of another net may pass through the merged stretch.
+proc metal1_gaps {channel index net xs} {
+    set gaps {}
+    set own {}
+    foreach list {::risers ::pads} {
+        if {![info exists ${list}($channel)]} { continue }
+        foreach item [set ${list}($channel)] {
+            lassign $item x i n
+            if {$i == $index && $n eq $net} { lappend own $x }
+        }
+    }
+    set xs [lsort -integer -unique $own]
+    foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+        if {$b - $a >= 100} { continue }
+        if {[info exists ::risers($channel)]} {
+            foreach riser $::risers($channel) {
+                lassign $riser x rindex rnet
+                if {$rnet ne $net && $rindex < $index && $x > $a - 74 && $x < $b + 74} {
+                    error "channel $channel track $index: riser of $rnet at [um $x] crosses $net"
+                }
+            }
+        }
+        lappend gaps $a $b
+    }
+    return $gaps
 }
 
 # Metal 2 along each track from its first to its last join, with a via to the net's spine
 proc draw_tracks {} {
     global tracks joins spine
+    check_risers
     foreach channel [array names tracks] {
         set index 0
         foreach nets $tracks($channel) {
@@ -192,7 +240,11 @@ proc draw_tracks {} {
                     lassign $span a b other
                     if {$x1 < $b + 28 && $x2 > $a - 28} { error "channel $channel track $index: $net overlaps $other" }
                 }
+                foreach {a b} [metal1_gaps $channel $index $net $xs] {
+                    rect m1 $a [expr {$ty - 26}] $b [expr {$ty + 26}]
+                }
                 lappend spans [list $x1 $x2 $net]
+                if {[info exists ::show_spans]} { puts "spans $::tile $channel $index $net [um $x1] [um $x2]" }
                 rect m2 $x1 [expr {$ty - 26}] $x2 [expr {$ty + 26}]
             }
             incr index
@@ -205,7 +257,7 @@ proc begin_tile {name} {
     global tile terminal joins tracks channel_top spine previous_row
     set tile $name
     load $tile -silent
-    foreach array {terminal joins tracks channel_top spine} { array unset $array }
+    foreach array {terminal joins tracks channel_top spine ::risers ::pads ::port_channel} { array unset $array }
     set channel_top(0) -46
     set previous_row {}
 }
@@ -306,6 +358,7 @@ proc finish_tile {spines ports nwell_rows {inner_labels {}}} {
     foreach {net layer} $ports {
         if {$layer ne "m2"} { continue }
         foreach channel [array names tracks] {
+            if {[info exists ::port_channel($net)] && $::port_channel($net) != $channel} { continue }
             set index 0
             foreach nets $tracks($channel) {
                 if {$net in $nets} { lappend joins($channel,$index,$net) 0 $tile_width }
@@ -345,7 +398,11 @@ proc finish_tile {spines ports nwell_rows {inner_labels {}}} {
             set x [expr {[lindex $spine($net) 0] + 31}]
             set y [expr {[info exists spine_y($net)] ? [lindex $spine_y($net) 0] : $bottom / 2}]
         } else {
-            set channel [lindex [lsort -integer [lmap key [array names joins *,$net] { lindex [split $key ,] 0 }]] end]
+            if {[info exists ::port_channel($net)]} {
+                set channel $::port_channel($net)
+            } else {
+                set channel [lindex [lsort -integer [lmap key [array names joins *,$net] { lindex [split $key ,] 0 }]] end]
+            }
             set x 30
             set y [track_y $channel [track_of $channel $net]]
         }

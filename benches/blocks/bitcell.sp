@@ -3,6 +3,7 @@
 * corner: change the .lib section, .temp, supply and period together
 * (tt 27 1.8 20n, ss -40 1.62 20n, ss -40 1.4 100n, ff 125 1.98 20n); width is the CK pulse and
 * wait the WEP wait, both as the timing block makes them at that corner (doc/records.rst)
+* a pulse of 3.45 ns or more needs slot=10n
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param supply=1.8 period=20n
@@ -62,12 +63,19 @@ IQPB XCELL.QPB 0 EXP(0 {a_qpb} {tstrike} 45p {tstrike} 145p)
 IQN XCELL.QN 0 EXP(0 {a_qn} {tstrike} 45p {tstrike} 145p)
 IQNB XCELL.QNB 0 EXP(0 {a_qnb} {tstrike} 45p {tstrike} 145p)
 
+* The EXP sources set no breakpoint at their start, so in a quiet hold the solver stepped over
+* the onset. A PWL corner there puts a time point on it.
+VMARK MARK 0 PWL(0 0 {tstrike} 0 {tstrike+10p} 1)
+RMARK MARK 0 1meg
+
 .save v(CK) v(CKB) v(BL) v(BLB) v(XCELL.Q) v(XCELL.QB) v(XCELL.Q2) v(XCELL.QB2)
 + v(XCELL.QP) v(XCELL.QPB) v(XCELL.QN) v(XCELL.QNB)
 
 .csparam vdd={supply}
 .csparam per={period}
 .csparam t_read={t3}
+.csparam t_first={4*slot}
+.csparam din_margin={slot - 1n - (0.2n + width + edge)}
 
 .control
 set num_threads=1
@@ -78,11 +86,19 @@ let worst_recovery = 0
 let tckw = 0
 let tckr = 0
 
+* DIN turns 1 ns before the second slot, which must come after the first write's CK pulse
+if din_margin < 0.3e-9
+  echo Error: DIN margin of $&din_margin s after the first CK pulse is under 0.3 ns
+  quit
+end
+
 * write flip times and CK edges, no strike
 foreach b 1 0
+  let const.tckw = 0
+  let const.tckr = 0
   alterparam bit = $b
   reset
-  tran 5p 20n
+  tran 5p $&t_first
   meas tran tck50 when v(ck)=vdd/2 rise=2
   meas tran tflip when v(xcell.q)=v(xcell.qb) cross=1 from=$&tck50
   let flip_ps = (tflip - tck50)*1e12
@@ -97,6 +113,12 @@ foreach b 1 0
   let const.tckw = tfall_write
   let const.tckr = tfall_read
   destroy all
+
+* A failed measure leaves an edge at zero, and every strike would then land before the writes.
+  if tckw = 0 | tckr = 0
+    echo Error: CK edges missing from the strike-free pass of bit $b
+    quit
+  end
 end
 
 * strike cases
@@ -156,7 +178,12 @@ foreach b 1 0
       end
       alterparam tstrike = $&ts
       reset
+*     a write case runs on past the read, so that its end is never taken inside an access
       let tend = ts + 8n
+      strcmp s $when write
+      if $s = 0
+        let tend = tckr + 8n
+      end
       tran 5p $&tend 0 20p
 
       let v0 = v(xcell.{$node})
@@ -197,14 +224,14 @@ foreach b 1 0
       let qp_end = qp[n]
       let qnb_end = qnb[n]
 
-*     each section must end in the pattern of the stored bit
+*     each section must end in the pattern of the stored bit, its nodes 50 mV apart or more
       let qpb = v(xcell.qpb)
       let qn = v(xcell.qn)
-      let p_right = (qp[n] lt qpb[n])
-      let n_right = (qn[n] lt qnb[n])
+      let p_right = (qpb[n] - qp[n] gt 0.05)
+      let n_right = (qnb[n] - qn[n] gt 0.05)
       if $b = 0
-        let p_right = (qp[n] gt qpb[n])
-        let n_right = (qn[n] gt qnb[n])
+        let p_right = (qp[n] - qpb[n] gt 0.05)
+        let n_right = (qn[n] - qnb[n] gt 0.05)
       end
       let sections_ok = p_right & n_right
       echo bit $b node $node after $when start $&vstart landed $&landed kept $&kept sections_ok $&sections_ok recovery_ns $&trec_ns end_qp $&qp_end end_qnb $&qnb_end

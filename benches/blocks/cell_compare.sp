@@ -30,38 +30,42 @@ VWEP WEP_IN 0 PWL(0 0 {t1+0.2n+wait} 0 {t1+0.2n+wait+edge} {supply} {t1+0.2n+wid
 VDIN DIN_IN 0 PWL(0 {supply*(1-bit)} {t2-1n} {supply*(1-bit)} {t2-1n+edge} {supply*bit})
 
 * product cell with its own drivers and bitlines
-XBPRE24 PRE_IN VSS VSS VDD VDD PRE24 sky130_fd_sc_hd__buf_2
-XBCK24 CK_IN VSS VSS VDD VDD CK24 sky130_fd_sc_hd__buf_16
-XBCKB24 CKB_IN VSS VSS VDD VDD CKB24 sky130_fd_sc_hd__buf_8
-XBWEP24 WEP_IN VSS VSS VDD VDD WEP24 sky130_fd_sc_hd__buf_2
-XBDIN24 DIN_IN VSS VSS VDD VDD DIN24 sky130_fd_sc_hd__buf_2
-CCK24 CK24 0 92f
-CCKB24 CKB24 0 26f
-CBL24 BL24 0 22f
-CBLB24 BLB24 0 22f
-XPRE24 BL24 BLB24 PRE24 VDD precharge
-XWD24 BL24 BLB24 DIN24 WEP24 VDD VSS write_driver
-XNEW BL24 BLB24 CK24 CKB24 VDD VSS bitcell
+XBPRE_NEW PRE_IN VSS VSS VDD VDD PRE_NEW sky130_fd_sc_hd__buf_2
+XBCK_NEW CK_IN VSS VSS VDD VDD CK_NEW sky130_fd_sc_hd__buf_16
+XBCKB_NEW CKB_IN VSS VSS VDD VDD CKB_NEW sky130_fd_sc_hd__buf_8
+XBWEP_NEW WEP_IN VSS VSS VDD VDD WEP_NEW sky130_fd_sc_hd__buf_2
+XBDIN_NEW DIN_IN VSS VSS VDD VDD DIN_NEW sky130_fd_sc_hd__buf_2
+CCK_NEW CK_NEW 0 92f
+CCKB_NEW CKB_NEW 0 26f
+CBL_NEW BL_NEW 0 22f
+CBLB_NEW BLB_NEW 0 22f
+XPRE_NEW BL_NEW BLB_NEW PRE_NEW VDD precharge
+XWD_NEW BL_NEW BLB_NEW DIN_NEW WEP_NEW VDD VSS write_driver
+XNEW BL_NEW BLB_NEW CK_NEW CKB_NEW VDD VSS bitcell
 
 * published cell, same drivers and loads
-XBPRE18 PRE_IN VSS VSS VDD VDD PRE18 sky130_fd_sc_hd__buf_2
-XBCK18 CK_IN VSS VSS VDD VDD CK18 sky130_fd_sc_hd__buf_16
-XBCKB18 CKB_IN VSS VSS VDD VDD CKB18 sky130_fd_sc_hd__buf_8
-XBWEP18 WEP_IN VSS VSS VDD VDD WEP18 sky130_fd_sc_hd__buf_2
-XBDIN18 DIN_IN VSS VSS VDD VDD DIN18 sky130_fd_sc_hd__buf_2
-CCK18 CK18 0 92f
-CCKB18 CKB18 0 26f
-CBL18 BL18 0 22f
-CBLB18 BLB18 0 22f
-XPRE18 BL18 BLB18 PRE18 VDD precharge
-XWD18 BL18 BLB18 DIN18 WEP18 VDD VSS write_driver
-XOLD BL18 BLB18 CK18 CKB18 VDD VSS cell18t
+XBPRE_OLD PRE_IN VSS VSS VDD VDD PRE_OLD sky130_fd_sc_hd__buf_2
+XBCK_OLD CK_IN VSS VSS VDD VDD CK_OLD sky130_fd_sc_hd__buf_16
+XBCKB_OLD CKB_IN VSS VSS VDD VDD CKB_OLD sky130_fd_sc_hd__buf_8
+XBWEP_OLD WEP_IN VSS VSS VDD VDD WEP_OLD sky130_fd_sc_hd__buf_2
+XBDIN_OLD DIN_IN VSS VSS VDD VDD DIN_OLD sky130_fd_sc_hd__buf_2
+CCK_OLD CK_OLD 0 92f
+CCKB_OLD CKB_OLD 0 26f
+CBL_OLD BL_OLD 0 22f
+CBLB_OLD BLB_OLD 0 22f
+XPRE_OLD BL_OLD BLB_OLD PRE_OLD VDD precharge
+XWD_OLD BL_OLD BLB_OLD DIN_OLD WEP_OLD VDD VSS write_driver
+XOLD BL_OLD BLB_OLD CK_OLD CKB_OLD VDD VSS cell18t
 
 * strike on Q, positive amplitude is outgoing
 IQNEW XNEW.Q 0 EXP(0 {amp} {tstrike} 45p {tstrike} 145p)
 IQOLD XOLD.Q 0 EXP(0 {amp} {tstrike} 45p {tstrike} 145p)
 
-.save v(CK24) v(XNEW.Q) v(XNEW.QB) v(XNEW.QP) v(XNEW.QPB) v(XNEW.QN) v(XNEW.QNB)
+* a PWL corner puts a time point on the strike's start, which the EXP sources do not
+VMARK MARK 0 PWL(0 0 {tstrike} 0 {tstrike+10p} 1)
+RMARK MARK 0 1meg
+
+.save v(CK_NEW) v(XNEW.Q) v(XNEW.QB) v(XNEW.QP) v(XNEW.QPB) v(XNEW.QN) v(XNEW.QNB)
 + v(XOLD.Q) v(XOLD.QB) v(XOLD.QP) v(XOLD.QPB) v(XOLD.QN) v(XOLD.QNB)
 + @m.xnew.xp6.msky130_fd_pr__pfet_01v8[vgs] @m.xnew.xp6.msky130_fd_pr__pfet_01v8[vth]
 + @m.xnew.xn2.msky130_fd_pr__nfet_01v8[vgs] @m.xnew.xn2.msky130_fd_pr__nfet_01v8[vth]
@@ -84,9 +88,15 @@ let tck = 0
 alterparam amp = 0
 reset
 tran 5p $&t_first
-meas tran tck_low when v(ck24)=vdd/10 fall=2
+meas tran tck_low when v(ck_new)=vdd/10 fall=2
 let const.tck = tck_low
 destroy all
+
+* a failed measure leaves tck at zero and would strike before either write
+if tck = 0
+  echo Error: no second CK fall in the strike-free pass
+  quit
+end
 
 foreach b 1 0
   foreach when soon period
