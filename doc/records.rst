@@ -1703,3 +1703,95 @@ from the saved waveforms at half supply, the first write flipped its cell 2.75 n
 (0.54), and that pulse was 1.27 ns shorter than in sample 45, so the bad start also reached the
 timing block. This is the operating-point fault of doc/failures/mismatch_operating_point.rst, and
 it stays a listed miss of this run. Samples 93 to 200 were not run.
+
+Strike steps at full precision
+------------------------------
+
+The onset errors that remained after the marker comb (3 to 10 ps on the sequence strikes near
+1 us, 14.7 ps at ss in low-voltage mode) came from the deck itself. It wrote each moved step
+into its alter command as ``$&start``, and ngspice expands a vector there with six significant
+digits: 1 ps below 1 us, 10 ps above, where start and finish (start + 1 ps) also came out equal
+and made the step vertical. At ff the step sat 2.7 ps early on a solver point, and the post,
+interpolating the current from the point before it, read 9.9 ps. The step now goes into the
+source as a six-point vector built with ``let`` at full precision. A trial that instead stopped
+the run on ``time = $&start`` hit the same rounding. ``signoff sim signoff/batstore.toml seu_fast
+--corner C`` at commit 9e0beb6, schematic (run folders build/lead/v_C):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - landed
+     - bits lost, sequence, read errors
+     - worst onset error
+     - core recovery
+     - worst recovery
+     - wall time
+   * - tt, 27 C
+     - 23
+     - 0, 0, 0
+     - 0.62 ps
+     - 1.43 ns
+     - 7.05 ns
+     - 434 s
+   * - ff, 125 C
+     - 23
+     - 0, 0, 0
+     - 0.86 ps
+     - 1.23 ns
+     - 3.93 ns
+     - 438 s
+   * - fs, -40 C
+     - 23
+     - 0, 0, 0
+     - 0.71 ps
+     - 1.38 ns
+     - 18.6 ns
+     - 524 s
+
+The runs also got shorter (434 s against 559 s at tt), because the solver no longer meets a
+vertical step at the late strikes.
+
+Low-voltage strikes
+-------------------
+
+With the strike steps at full precision and the deck on Sparse 1.3 (doc/failures/seu_lv_klu.rst),
+``signoff sim`` of a copy of the configuration with seu_lv's limit at 30 minutes
+(build/lead/klu/sparse.toml, run folders build/lead/lvsp_C, schematic, 1.4 V, up to seven runs
+at once on the machine):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - landed
+     - bits lost, sequence, read errors
+     - worst onset error
+     - CK bump
+     - core recovery
+     - worst recovery
+     - unrecovered nodes
+     - wall time
+   * - tt, 27 C
+     - 23
+     - 0, 0, 0
+     - 1.03 ps
+     - 0.222 V
+     - 1.71 ns
+     - 26.3 ns
+     - 0
+     - 1031 s
+   * - ss, -40 C
+     - 23
+     - 0, 0, 0
+     - 1.07 ps
+     - 0.227 V
+     - 2.03 ns
+     - 100 ns (window)
+     - 2
+     - 1193 s
+
+The same deck on KLU (build/lead/klu/klu.toml) gave the tt figures within 0.02 ns in 704 s, but at
+ss it had not finished after 25 CPU-minutes and was stopped, as in the cause-finding runs, so the
+deck stays on Sparse. ff, sf and fs were started at the same time; their figures are in the CI
+run that follows.

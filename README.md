@@ -7,7 +7,8 @@ fault-state registers of an automotive motor-control chip. A mode pin selects a 
 
 The analog blocks are SPICE subcircuits on the kit's 1.8 V devices. The control logic is
 SystemVerilog, synthesised onto the kit's standard cells and typed out as a SPICE subcircuit by
-scripts/ctrl_spice.tcl. Nothing is drawn yet, so every figure below comes from the schematic with estimated wire loads.
+scripts/ctrl_spice.tcl. The column is drawn in Magic, and the macro benches still simulate its
+schematic with estimated wire loads.
 
 ```
   A[3:0] D[15:0] WEN CEN MODE RST_N CLK
@@ -43,11 +44,14 @@ See doc/design_review.rst for why the published 18-transistor arrangement was no
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 6357f30 (70 minutes, folder
-build/signoff/batstore of that clone), schematic with estimated wire loads, worst over the
-corners named: tt (27 C), ss (-40 C), ff (125 C), sf and fs (-40 C). Fast-mode access is at
-1.62 V and low-voltage access at 1.4 V at every corner. The critical charge comes from a make
-target outside CI. doc/records.rst holds every other run with its command and folder.
+Figures from the schematic with estimated wire loads, worst over the corners named: tt (27 C),
+ss (-40 C), ff (125 C), sf and fs (-40 C). Fast-mode access is at 1.62 V and low-voltage access
+at 1.4 V at every corner. The macro, mismatch, reset and standby figures come from `.ci/run` on
+a clean clone of commit 6357f30 (build/signoff/batstore of that clone); the macro benches have
+used device bypass since, which moved access_ns and idd_ma by 0.03% at tt. The strike figures
+come from `signoff sim` runs of the present benches (doc/records.rst, "Strike steps at full
+precision" and "Low-voltage strikes"). The critical charge comes from a make target outside CI.
+doc/records.rst holds every run with its command and folder.
 
 | row | limit | figure | run |
 |---|---|---|---|
@@ -59,26 +63,32 @@ target outside CI. doc/records.rst holds every other run with its command and fo
 | idd, mean supply current, 50 MHz, tt, 1.8 V | 0.6 mA | 0.368 mA | macro_fast, schematic |
 | margin_lv, sigma/mean of split minus measured offset | 0.1666 | 0.0194 (40 samples) | mismatch_lv, schematic |
 | write_lv, flip over write pulse | 0.7 | 0.467 (worst of 40) | mismatch_lv, schematic |
-| seu_fast, bits lost, 1.62 V | 0 | 0 at every corner; the post rejects the sf and fs runs (open) | seu_fast, schematic |
+| seu_fast, bits lost, 1.62 V | 0 | 0 at every corner, onsets within 1 ps | seu_fast, schematic |
 | seu_fast read errors, strike during a read | 0 | 0 at every corner | seu_fast, schematic |
-| seu_lv, bits lost, 1.4 V | 0 | no figure, the bench does not finish (open) | seu_lv |
+| seu_lv, bits lost, 1.4 V | 0 | 0 at tt and ss, onsets within 1.1 ps | seu_lv, schematic |
 | recovery_fast at ss (stretch) | 2 ns | 20 ns (section nodes); core nodes 1.70 ns | seu_fast, schematic |
+| recovery_lv at ss (stretch) | 2 ns | 100 ns (section nodes); core nodes 2.03 ns | seu_lv, schematic |
 | smallest critical charge, ss, -40 C | 0.7 pC | 4.05 pC (QB2 low, 1.4 V) | make critical_charge, single cell, schematic |
 | reset_pulse, errors after 0.5 ns RST_N pulses, 1.62 V | 0 | 0 at every corner | reset_fast, schematic |
 | standby at ff, 125 C, 1.98 V (stretch) | 2 uA | 105.1 uA (not met) | standby, schematic |
+| read_split of the drawn column alone, SAE 1.2 ns after CK | 120 mV | 1600 mV (ss) | column_read, extracted |
 
-The strike benches place every strike at a pause of the run on its cycle's own CK crossing, and
-every binding case hits a freshly written cell. With the set stacks and the write driver's new
-pull-up stacks (doc/failures/write_high_bitline.rst) the fast-mode bench lost no bit and landed
-all 23 strikes at every corner, but its post rejects the runs at fs (one onset 11.4 ps off) and
-sf (the p-section of a cell in hold is split by only 0.13 V, so a section strike starts inside
-its bound). The low-voltage bench does not finish. The model rows, the logic bench and flow, the
-drawn column and the planted faults are not built yet. signoff/pending lists every open item with
-its reason.
+Every binding strike case hits a cell that a write has flipped, so that both of its sections
+are set (at -40 C the p-section cannot raise its high node in hold). The strike benches place
+each strike at a pause on its cycle's own CK crossing and move the trigger's step there at full
+precision.
+
+The column is drawn (layout/column.tcl, `make layout`) and is clean in DRC and LVS with its own
+configuration, signoff/column.toml, whose row and planted layout fault pass. Its bitlines carry
+83 to 89 fF of wiring against the 12 fF that the schematic and the replica bitline assume, so
+the macro benches still use the schematic column until the replica follows the drawn bitline.
+The model rows, the logic bench and flow, and two of the planted circuit faults and the logic
+fault are not built yet. signoff/pending lists every open item with its reason.
 
 ## Set-up
 
-The project needs the EDA tools of its machine on PATH (ngspice, Yosys with read_slang, tclsh)
+The project needs the EDA tools of its machine on PATH (ngspice, Yosys with read_slang, tclsh,
+Magic, Netgen and KLayout)
 and `signoff`, the sign-off command that judges every row. Only `SIGNOFF PASS` on the last line of
 `signoff run` is signed off; `SIGNOFF OPEN` means that all that fails is listed in signoff/pending.
 
@@ -90,7 +100,8 @@ Run the tests (rebuilds the control netlist and the bench stimulus from source f
 
     make test
 
-`make signoff` runs every row at every corner (up to 6.4 GB a simulation, three at a time).
+`make layout` draws the column into build/layout, which signoff/column.toml needs. `make signoff`
+runs every row of batstore at every corner (up to 7.3 GB a simulation, three at a time).
 
 ## Layout of the repository
 
@@ -99,7 +110,8 @@ Run the tests (rebuilds the control netlist and the bench stimulus from source f
 | cells/ | one SPICE subcircuit a block; cells/batstore.sp is the macro |
 | rtl/ | the control logic |
 | scripts/ | synthesis and the netlist generator (Tcl) |
+| layout/ | the Magic Tcl scripts that draw the column, and the script that plots it |
 | benches/ | sign-off decks, their stimulus generators and measurement scripts; benches/blocks/ holds block benches run outside CI |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations (batstore and the drawn column), the locked limits and the pending list |
 | tests/ | tests of the measurement scripts, the generator and the strike stimulus; tests/cases/ holds inputs we wrote |
 | doc/ | design review, records and notes on design failures |
