@@ -6,9 +6,13 @@ batstore short reset pulses inside a read and a write, fast mode at 50 MHz
 .param write_margin = 0.1n
 .param settle = 0.3n
 .param comb_step = 25p
+.param comb_reach = 0.3n
 .param fine_step = 5p
+.param calibration_step = 10p
+.param edge_reach = 30p
 
 .include $ROOT/benches/slice_frame.sp
+.option bypass=1
 
 * static inputs: enabled, fast mode, word 9, data 1 on bit 0
 Vlow low_src 0 0
@@ -64,7 +68,10 @@ xbuf_rst rst_src VSS VSS VDDI VDDI RST_N sky130_fd_sc_hd__buf_2
 .csparam write_margin = {write_margin}
 .csparam settle = {settle}
 .csparam comb_step = {comb_step}
+.csparam comb_reach = {comb_reach}
 .csparam fine_step = {fine_step}
+.csparam calibration_step = {calibration_step}
+.csparam edge_reach = {edge_reach}
 
 .control
 set num_threads=1
@@ -76,40 +83,41 @@ let errors = 0
 
 * trigger combs
 * A PWL source asks for a breakpoint at its next corner only once the solver has reached the
-* previous one, and asks no more once it has passed its last corner, even after an alter. Each
-* pulse source therefore starts with corners every comb_step across the span where its pulse
-* can start, and is altered at a pause to the pulse, whose corners lie ahead. Corners every
-* fine_step keep the steps short while the reset buffer passes an edge on, so that the pin's
-* crossings are placed and measured to a picosecond: on the start-up reset's edges, which
-* calibrate the buffer, and along each pulse.
-let read_from = 3 * period + 0.5e-9
-let write_from = 4 * period + 0.1e-9
-let span = 6e-9
+* previous one, and asks no more once it has passed its last corner, even after an alter. So a
+* source that is altered at a pause must still have a corner ahead of the pause, and the new
+* corners only start to count from there. Short corner spacings keep the steps short while the
+* reset buffer passes an edge on, so that the pin's crossings are placed and measured to about a
+* picosecond: every calibration_step on the start-up reset's edges, which calibrate the buffer,
+* and every fine_step around each pulse edge. Each breakpoint costs about four time points, so
+* the combs are kept short.
+let plan_at = 2.5 * period
+let keep_alive = plan_at + 2e-9
 let fine_span = 0.3e-9
-let fine = floor(fine_span / fine_step) + 1
-let coarse = floor(span / comb_step) + 1
-let index = vector(2 * (2 * fine + coarse))
+let fine = floor(fine_span / calibration_step) + 1
+let index = vector(2 * (2 * fine + 1))
 let corner = floor(index / 2)
 let odd = index - 2 * corner
 let first = corner lt fine
 let second = (corner ge fine) * (corner lt 2 * fine)
-let rest = corner ge 2 * fine
-let times = first * (0.2 * period + corner * fine_step)
-let times = times + second * (0.3 * period + (corner - fine) * fine_step)
-let times = times + rest * (read_from + (corner - 2 * fine) * comb_step)
+let times = first * (0.2 * period + corner * calibration_step)
+let times = times + second * (0.3 * period + (corner - fine) * calibration_step)
+let times = times + (corner ge 2 * fine) * keep_alive
 let comb = (1 - odd) * times
 alter @vpulse_read[pwl] = comb
-let index = vector(2 * coarse)
+let index = vector(4)
 let odd = index - 2 * floor(index / 2)
-let comb = (1 - odd) * (write_from + floor(index / 2) * comb_step)
+let comb = (1 - odd) * (index ge 2) * keep_alive
 alter @vpulse_write[pwl] = comb
 
-* run to SAE of the read at the third edge
-let after = 3 * period
-stop when time > $&after when v(xdut.sae) > $&half
+* run to the idle half of the read at the second edge
+stop when time > $&plan_at
 tran 50p $&t_stop 0 1n
 delete all
 let now = time[length(time) - 1]
+if now >= keep_alive - comb_step
+  echo "plan pause: at $&now, past the corner that keeps the combs alive"
+  let errors = errors + 1
+end
 
 * reset buffer delays, from the start-up reset
 let source_rise = 0
@@ -125,32 +133,15 @@ let rise_delay = pin_rise - source_rise
 let fall_delay = pin_fall - source_fall
 let source_width = pulse_width + fall_delay - rise_delay
 
-* pulse in the read, from SAE crossing half supply
-let sae_read = 0
-meas tran sae_read when v(xdut.sae)=$&half rise=1 from=$&after
-let fall_start = sae_read + read_delay - fall_delay - fine_step / 2
-if fall_start <= now
-  echo "read pulse: its edge would start before the pause"
+* Each pulse edge gets fine corners where the pin is expected to cross half supply, not all the
+* way from the source's edge.
+let window = 2 * floor(edge_reach / fine_step) + 1
+let fall_lead = fall_delay - floor(edge_reach / fine_step) * fine_step
+let rise_lead = rise_delay - floor(edge_reach / fine_step) * fine_step
+if (fall_lead < 2 * fine_step) | (rise_lead < 2 * fine_step)
+  echo "pulse edges: buffer delays $&fall_delay and $&rise_delay leave no room for the windows"
   let errors = errors + 1
 end
-let low = ceil(source_width / fine_step) - 1
-let high = floor((rise_delay + 60e-12) / fine_step) + 1
-let index = vector(2 * (low + 1 + high))
-let corner = floor(index / 2)
-let odd = index - 2 * corner
-let falling = corner le low
-let times = falling * (fall_start + corner * fine_step)
-let times = times + (1 - falling) * (fall_start + source_width + (corner - low - 1) * fine_step)
-let levels = -supply * (corner ge 1) * (corner le low + 1)
-let shape = (1 - odd) * times + odd * levels
-alter @vpulse_read[pwl] = shape
-
-* run to CK9 of the write at the fourth edge
-let after = 4 * period
-stop when time > $&after when v(xdut.ck9) > $&half
-resume
-delete all
-let now = time[length(time) - 1]
 
 * Pulse in the write, from CK9 crossing half supply. It falls write_margin after the point where
 * WEP rose in the first write, so that the write driver is already on at every corner.
@@ -164,22 +155,86 @@ if wep_first <= ck_first
   echo "write pulse: no WEP after CK9 in the first write"
   let errors = errors + 1
 end
+
+* Each pause gets a comb around the crossing of the earlier access of the same kind, one or three
+* periods before. That crossing can differ from the one paused at by up to about 0.1 ns (the sf
+* read at the second edge has SAE about 70 ps later than the read at the third), hence the reach.
+let sae_second = 0
+let from = 2 * period
+meas tran sae_second when v(xdut.sae)=$&half rise=1 from=$&from
+let reach = floor(comb_reach / comb_step)
+let index = vector(2 * (2 * reach + 1))
+let corner = floor(index / 2)
+let odd = index - 2 * corner
+let read_comb = sae_second + period - reach * comb_step
+let comb = (1 - odd) * (read_comb + corner * comb_step)
+alter @vpulse_read[pwl] = comb
+let write_comb = ck_first + 3 * period - reach * comb_step
+let comb = (1 - odd) * (write_comb + corner * comb_step)
+alter @vpulse_write[pwl] = comb
+let comb_end = 2 * reach * comb_step
+
+* run to SAE of the read at the third edge
+let after = 3 * period
+stop when time > $&after when v(xdut.sae) > $&half
+resume
+delete all
+let now = time[length(time) - 1]
+
+* pulse in the read, from SAE crossing half supply
+let sae_read = 0
+meas tran sae_read when v(xdut.sae)=$&half rise=1 from=$&after
+let fall_start = sae_read + read_delay - fall_delay - fine_step / 2
+let ahead = read_comb + comb_step * (floor((now - read_comb) / comb_step) + 1)
+if now < read_comb
+  let ahead = read_comb
+end
+if (ahead > read_comb + comb_end) | (ahead >= fall_start)
+  echo "read pulse: no comb corner between the pause at $&now and the pulse"
+  let errors = errors + 1
+end
+let index = vector(2 * (4 + 2 * window))
+let corner = floor(index / 2)
+let odd = index - 2 * corner
+let rise_start = fall_start + source_width
+let times = (corner eq 1) * (fall_start + fine_step)
+let times = times + (corner ge 2) * (corner lt 2 + window) * (fall_start + fall_lead + (corner - 2) * fine_step)
+let times = times + (corner eq 2 + window) * rise_start + (corner eq 3 + window) * (rise_start + fine_step)
+let times = times + (corner ge 4 + window) * (rise_start + rise_lead + (corner - 4 - window) * fine_step)
+let times = times + (corner eq 0) * fall_start
+let levels = -supply * (corner ge 1) * (corner le 2 + window)
+let shape = (1 - odd) * times + odd * levels
+alter @vpulse_read[pwl] = shape
+
+* run to CK9 of the write at the fourth edge
+let after = 4 * period
+stop when time > $&after when v(xdut.ck9) > $&half
+resume
+delete all
+let now = time[length(time) - 1]
+
+* pulse in the write
 let ck_write = 0
 meas tran ck_write when v(xdut.ck9)=$&half rise=1 from=$&after
 let fall_start = ck_write + write_delay - fall_delay - fine_step / 2
-if fall_start <= now
-  echo "write pulse: its edge would start before the pause"
+let ahead = write_comb + comb_step * (floor((now - write_comb) / comb_step) + 1)
+if now < write_comb
+  let ahead = write_comb
+end
+if (ahead > write_comb + comb_end) | (ahead >= fall_start)
+  echo "write pulse: no comb corner between the pause at $&now and the pulse"
   let errors = errors + 1
 end
-let low = ceil(source_width / fine_step) - 1
-let high = floor((rise_delay + 60e-12) / fine_step) + 1
-let index = vector(2 * (low + 1 + high))
+let index = vector(2 * (4 + 2 * window))
 let corner = floor(index / 2)
 let odd = index - 2 * corner
-let falling = corner le low
-let times = falling * (fall_start + corner * fine_step)
-let times = times + (1 - falling) * (fall_start + source_width + (corner - low - 1) * fine_step)
-let levels = -supply * (corner ge 1) * (corner le low + 1)
+let rise_start = fall_start + source_width
+let times = (corner eq 1) * (fall_start + fine_step)
+let times = times + (corner ge 2) * (corner lt 2 + window) * (fall_start + fall_lead + (corner - 2) * fine_step)
+let times = times + (corner eq 2 + window) * rise_start + (corner eq 3 + window) * (rise_start + fine_step)
+let times = times + (corner ge 4 + window) * (rise_start + rise_lead + (corner - 4 - window) * fine_step)
+let times = times + (corner eq 0) * fall_start
+let levels = -supply * (corner ge 1) * (corner le 2 + window)
 let shape = (1 - odd) * times + odd * levels
 alter @vpulse_write[pwl] = shape
 
