@@ -2,10 +2,10 @@ batstore strikes, fast mode at 50 MHz: 0.7 pC on Q, QB, QP and QNB in both state
 .param T = 20n
 .param mode_level = 0
 .param max_step = 1n
-* Trigger corners every 25 ps across this span around each expected strike start. The span
-* covers how far a strike cycle's CK can stray from the first access that the schedule measures.
+* Trigger corners every 50 ps across this span around each expected strike start. The span
+* covers how far a struck cycle's CK can stray from the latest earlier access of its row.
 .param comb_span = 1n
-.param comb_step = 25p
+.param comb_step = 50p
 .include $ROOT/benches/seu_stim.sp
 .include $ROOT/benches/seu_body.sp
 .end

@@ -2,10 +2,10 @@ batstore strikes, low-voltage mode at 10 MHz: 0.7 pC on Q, QB, QP and QNB in bot
 .param T = 100n
 .param mode_level = {vdd}
 .param max_step = 2n
-* Trigger corners every 25 ps across this span around each expected strike start. The span
-* covers how far a strike cycle's CK can stray from the first access that the schedule measures.
-.param comb_span = 4n
-.param comb_step = 25p
+* Trigger corners every 50 ps across this span around each expected strike start. The span
+* covers how far a struck cycle's CK can stray from the latest earlier access of its row.
+.param comb_span = 2n
+.param comb_step = 50p
 .include $ROOT/benches/seu_stim.sp
 .include $ROOT/benches/seu_body.sp
 

@@ -17,29 +17,15 @@ proc struck_node {row node} {
     }
 }
 
-# First access of each row by each operation, which the strike-free prefix pass measures.
-# Every strike is then placed from its own clock edge by the delay that its row and operation
-# showed there, so the prefix must hold a write and a read of every row that a strike refers to.
-proc first_accesses {} {
-    set first [dict create]
-    set k 0
-    foreach cycle $seu::cycles {
-        lassign $cycle op row
-        if {![dict exists $first $op$row]} { dict set first $op$row $k }
-        incr k
-    }
-    return $first
-}
-
-proc schedule {index k when first} {
+# Each strike is placed from the latest earlier access of the same operation on the same row,
+# which the run has simulated by the time it plans the strike.
+proc previous_access {k} {
     lassign [lindex $seu::cycles $k] op row
-    if {![dict exists $first $op$row]} { error "no $op access of row $row to time strike $index from" }
-    set edge [expr {$k + 1}]
-    switch -- $when {
-        after { return "let start = $edge*period + fall_$op$row + $seu::after_delay" }
-        period { return "let start = $edge*period + fall_$op$row + period" }
-        during { return "let start = $edge*period + rise_$op$row + $seu::during_delay" }
+    for {set j [expr {$k - 1}]} {$j >= 0} {incr j -1} {
+        lassign [lindex $seu::cycles $j] other_op other_row
+        if {$other_op eq $op && $other_row == $row} { return $j }
     }
+    error "no $op access of row $row before cycle $k to place its strike from"
 }
 
 # ngspice continuation lines of at most eight words
@@ -61,14 +47,16 @@ set n [seu::count]
 lappend text {*}[stimulus::inputs $seu::cycles seu::value]
 
 # Each trigger stays low until the deck moves its step, and each strike goes through a 0 V
-# source so that the run records its current (positive out of the struck node).
+# source so that the run records its current (positive out of the struck node). The corner at
+# the struck cycle's clock edge keeps the trigger's chain of breakpoints alive until the deck
+# plans the strike.
 lappend text "* strikes"
 set index 0
 set rows {}
 foreach strike [seu::strikes] {
     lassign $strike k row node when direction
-    lappend text "Vtrig$index trig$index 0 PWL(0 0 1 0)"
-    lappend text "Vmark$index mark$index 0 PWL(0 0 1 0)"
+    lappend text "Vtrig$index trig$index 0 PWL(0 0 {[expr {$k + 1}]*T} 0 1 0)"
+    lappend text "Vmark$index mark$index 0 PWL(0 0 {[expr {$k + 1}]*T} 0 1 0)"
     lappend text "Vhit$index [struck_node $row $node] hit$index 0"
     lappend text "xhit$index hit$index trig$index strike_$direction"
     if {$row ni $rows} { lappend rows $row }
@@ -99,83 +87,79 @@ lappend text ".csparam comb_span = {comb_span}"
 lappend text ".csparam comb_step = {comb_step}"
 lappend text ""
 
-# A strike-free pass over the first cycles finds each row's CK delays from its clock edge, which
-# place a comb of trigger corners around every strike's expected start. The struck pass then
-# pauses as the struck cycle's CK crosses its reference level, measures that crossing and moves
-# the trigger's step there. A PWL source registers its next corner only as the solver passes its
-# last one, so the comb carries the moved step onto a breakpoint, the idle time keeps its long
-# steps and every strike starts where its CK puts it. A pause that falls a fraction of a
-# picosecond before a corner drops that corner, and the chain with it, so a marker source
-# carries a second comb half a step later and takes the same moved step. The moved step goes in
-# as a vector, because a value written into a command with $& keeps six digits, which is 10 ps
-# past the first microsecond. Vectors made with let belong to the plot of their run, so the
-# struck run makes its own levels.
-set first [first_accesses]
-set prefix [expr {[tcl::mathfunc::max {*}[dict values $first]] + 2}]
+# One pass. A quarter period before each struck cycle's clock edge the run pauses, measures the
+# CK delay of the latest earlier access of that row by that operation, and puts a comb of
+# trigger corners around the strike's expected start. It pauses again as the struck cycle's own
+# CK crosses its reference level, measures that crossing and moves the trigger's step there. A
+# PWL source registers its next corner only as the solver passes its last one, so the corner at
+# the clock edge carries the chain onto the comb, the comb carries it onto the moved step, the
+# idle time keeps its long steps and every strike starts where its CK puts it. A pause that falls
+# a fraction of a picosecond before a corner drops that corner, and the chain with it, so a
+# marker source carries a second comb half a step later and takes the same moved step. The
+# moved step goes in as a vector, because a value written into a command with $& keeps six
+# digits, which is 10 ps past the first microsecond.
 lappend text ".control"
 lappend text "set num_threads=1"
 lappend text {*}[wrapped save $saved]
-lappend text "let stop_prefix = $prefix*period"
-lappend text "tran 50p \$&stop_prefix 0 \$&max_step"
-lappend text "let low = 0.1*supply"
-lappend text "let half = 0.5*supply"
-dict for {access k} $first {
-    set row [string range $access 1 end]
-    lappend text "let from = [expr {$k + 1}]*period"
-    lappend text "let to = from + period"
-    lappend text "meas tran fall_at_$access when v(xdut.ck$row)=\$&low fall=1 from=\$&from to=\$&to"
-    lappend text "meas tran rise_at_$access when v(xdut.ck$row)=\$&half rise=1 from=\$&from to=\$&to"
-    lappend text "let fall_$access = fall_at_$access - from"
-    lappend text "let rise_$access = rise_at_$access - from"
-}
-
-lappend text "let corners = floor(comb_span/comb_step) + 1"
-lappend text "let corner = vector(2*corners)"
-lappend text "let odd = corner - 2*floor(corner/2)"
-set index 0
-foreach strike [seu::strikes] {
-    lassign $strike k row node when
-    lappend text [schedule $index $k $when $first]
-    lappend text "let comb = (1 - odd)*(start - comb_span/2 + floor(corner/2)*comb_step)"
-    lappend text "alter @vtrig$index\[pwl\] = comb"
-    lappend text "let comb = comb + (1 - odd)*comb_step/2"
-    lappend text "alter @vmark$index\[pwl\] = comb"
-    incr index
-}
 
 set index 0
+set last -1
 set command "tran 50p \$&t_stop 0 \$&max_step"
 foreach strike [seu::strikes] {
     lassign $strike k row node when
+    if {$k <= $last} { error "strikes of cycle $k do not follow the strike of cycle $last" }
+    set last $k
     lassign [lindex $seu::cycles $k] op accessed
-    set edge "[expr {$k + 1}]*period"
+    set previous [previous_access $k]
     set wordline "v(xdut.ck$accessed)"
-    lappend text "let edge = $edge"
-    lappend text "stop when time > \$&edge"
+    switch -- $when {
+        after { set delay $seu::after_delay }
+        period { set delay period }
+        during { set delay $seu::during_delay }
+    }
+    lappend text "let plan = [expr {$k + 1}]*period - period/4"
+    lappend text "stop when time > \$&plan"
     lappend text $command
     if {$command ne "resume"} {
         lappend text "let low = 0.1*supply"
         lappend text "let half = 0.5*supply"
-        lappend text "let edge = $edge"
-        lappend text "let corner = vector(6)"
+        lappend text "let corners = floor(comb_span/comb_step) + 1"
+        lappend text "let comb_corner = vector(2*corners)"
+        lappend text "let odd = comb_corner - 2*floor(comb_corner/2)"
+        lappend text "let step_corner = vector(6)"
     }
     set command resume
     lappend text "delete all"
+
+    # expected start, from the earlier access
+    lappend text "let from = [expr {$previous + 1}]*period"
+    lappend text "let to = from + period"
+    if {$when eq "during"} {
+        lappend text "meas tran earlier$index when $wordline=\$&half rise=1 from=\$&from to=\$&to"
+    } else {
+        lappend text "meas tran earlier$index when $wordline=\$&low fall=1 from=\$&from to=\$&to"
+    }
+    lappend text "let edge = [expr {$k + 1}]*period"
+    lappend text "let start = edge + earlier$index - from + $delay"
+    lappend text "let comb = (1 - odd)*(start - comb_span/2 + floor(comb_corner/2)*comb_step)"
+    lappend text "alter @vtrig$index\[pwl\] = comb"
+    lappend text "let comb = comb + (1 - odd)*comb_step/2"
+    lappend text "alter @vmark$index\[pwl\] = comb"
+
+    # the struck cycle's own reference crossing
     lappend text "stop when $wordline > \$&half"
     lappend text resume
     lappend text "delete all"
     if {$when eq "during"} {
         lappend text "meas tran reference$index when $wordline=\$&half rise=1 from=\$&edge"
-        lappend text "let start = reference$index + $seu::during_delay"
     } else {
         lappend text "stop when $wordline < \$&low"
         lappend text resume
         lappend text "delete all"
         lappend text "meas tran reference$index when $wordline=\$&low fall=1 from=\$&edge"
-        set delay [expr {$when eq "after" ? $seu::after_delay : "period"}]
-        lappend text "let start = reference$index + $delay"
     }
-    lappend text "let step = (corner eq 2)*start + (corner eq 4)*(start + 1p) + (corner eq 5)"
+    lappend text "let start = reference$index + $delay"
+    lappend text "let step = (step_corner eq 2)*start + (step_corner eq 4)*(start + 1p) + (step_corner eq 5)"
     lappend text "alter @vtrig$index\[pwl\] = step"
     lappend text "alter @vmark$index\[pwl\] = step"
     incr index

@@ -53,13 +53,14 @@ its test in tests/.
        replica
      - split_mv, read_errors
 
-Strikes are scheduled by the deck. A strike-free pass over the first 13 cycles measures each
-row's CK delays from its clock edge for a write and for a read, which places a comb of trigger
-corners every 25 ps around each strike's expected start. The struck pass pauses as the struck
-cycle's own CK crosses its reference level, measures the crossing and moves the trigger's step
-there, so the step sits on a solver breakpoint. A pause that falls within a fraction of a
-picosecond of a comb corner drops that corner and the chain of corners after it, so a marker
-source with a second comb, half a step later, takes the same moved step. The post checks every onset against the struck
+Strikes are scheduled by the deck, in one pass. A quarter period before each struck cycle's
+clock edge the run pauses, measures the CK delay of the latest earlier access of that row by
+that operation, and places a comb of trigger corners every 50 ps around the strike's expected
+start. The run pauses again as the struck cycle's own CK crosses its reference level, measures
+the crossing and moves the trigger's step there, so the step sits on a solver breakpoint. A pause
+that falls within a fraction of a picosecond of a comb corner drops that corner and the chain of
+corners after it, so a marker source with a second comb, half a step later, takes the same
+moved step. The post checks every onset against the struck
 pass's own CK edges within 10 ps. Section nodes are struck one period after the write only,
 because 0.1 ns after CK falls both nodes of a section still sit at their access level, so
 neither is yet 0.3 V beyond its partner.
