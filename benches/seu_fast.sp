@@ -8,4 +8,9 @@ batstore strikes, fast mode at 50 MHz: 0.7 pC on Q, QB, QP and QNB in both state
 .param comb_step = 50p
 .include $ROOT/benches/seu_stim.sp
 .include $ROOT/benches/seu_body.sp
+
+* Device bypass stayed off the strike decks while KLU iterated on the strike meters, where it
+* moved core recovery by 4 to 6%. With the meters given their diagonal it took a third off the
+* run at ss and moved core_recovery_ns by less than a picosecond.
+.option bypass=1
 .end

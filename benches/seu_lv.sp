@@ -9,8 +9,6 @@ batstore strikes, low-voltage mode at 10 MHz: 0.7 pC on Q, QB, QP and QNB in bot
 .include $ROOT/benches/seu_stim.sp
 .include $ROOT/benches/seu_body.sp
 
-* KLU, which the slice frame asks for, stalled this deck at about 40 Newton iterations a time
-* point, even at rest, once the strike sources were in. Sparse 1.3 takes about 2. The option
-* must come after the frame's, which it overrides.
-.option sparse
+* Device bypass stays off here, unlike seu_fast. At ss it took a third off the run but left one
+* struck core node 0.96 ns later back in band, about twice the solver's point spacing there.
 .end

@@ -216,7 +216,8 @@ Review of the first circuit
      - The low-voltage strike bench never finished: KLU stalled at 35 to 50 Newton iterations a
        time point on the slice with its strike circuits, even while reset held every node.
      - high
-     - The low-voltage strike deck selects Sparse 1.3.
+     - Each strike meter's struck side gets a diagonal entry (1e30 ohm to ground), and both
+       strike decks stay on KLU.
      - seu_lv at every corner (CI); doc/failures/seu_lv_klu.rst.
    * - 22
      - The drawn column's bitlines carry 83 to 89 fF of wiring against the 12 fF estimate that

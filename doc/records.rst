@@ -857,6 +857,61 @@ other runs.
      - 1 min 33 s
      - 1.44 GB
 
+Run time of the reset bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At sf the deck took 149 CPU-s, and most of it went on forced breakpoints: each PWL corner costs
+about four time points, and the combs placed about 2,400 of the run's 3,031 points (the
+calibration combs on the start-up reset, a 25 ps comb from 0.5 ns after the third and 0.1 ns
+after the fourth edge up to each pause, and 5 ps corners along the whole of each pulse). The
+deck now pauses once more at 2.5 periods and puts each 25 ps comb only 0.3 ns either side of the
+crossing that the earlier access of the same kind gave, calibrates on 10 ps corners, keeps 5 ps
+corners only 30 ps either side of each expected pin crossing, and uses device bypass. Each pulse
+still checks that a comb corner lies between its pause and its first corner. Runs of
+``signoff sim signoff/batstore.toml reset_fast --corner CORNER`` with four to six other runs on
+the machine (CPU time from ``/usr/bin/time``, user plus system):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - deck
+     - CPU time
+     - iterations / points
+     - read pulse
+     - write pulse (delay from CK9, width)
+   * - sf
+     - before
+     - 149.5 s
+     - 12,743 / 3,031
+     - 0.19999 ns, 0.49985 ns
+     - 1.08394 ns, 0.49985 ns
+   * - sf
+     - after
+     - 77.7 s
+     - 8,209 / 1,378
+     - 0.19800 ns, 0.50211 ns
+     - 1.01319 ns, 0.50068 ns
+   * - tt
+     - before
+     - 128.9 s
+     - 10,392 / 2,861
+     - 0.20000 ns, 0.50003 ns
+     - 0.93413 ns, 0.50003 ns
+   * - tt
+     - after
+     - 56.7 s
+     - 5,895 / 1,303
+     - 0.19971 ns, 0.49999 ns
+     - 0.93520 ns, 0.50000 ns
+
+ss, ff and fs took 78.1, 76.1 and 68.1 CPU-s after the change, all with reset_errors 0. At sf the
+write pulse's delay moved by 71 ps because WEP in the first write did: that access runs on the
+solver's own steps, and its WEP moved by 54 ps with device bypass alone and by 34 ps with Sparse
+in place of KLU alone, while the other corners' delays stayed within 2 ps of the earlier table.
+The absolute SAE and CK9 crossings at the pauses are 25 ps and 58 ps later at sf than with the
+long combs, which forced short steps through those accesses.
+
 The same deck with the earlier ``cells/timing.sp`` (no read-armed latch, reset reaching SAE only
 through READ_OK) gave reset_errors 1 at tt (SAE rose to 1.66 V after the write pulse) and 3 at ss
 (Q0 back at 1.62 V after the read pulse, SAE at 0.36 V after it and at 1.64 V after the write
@@ -1795,3 +1850,125 @@ The same deck on KLU (build/lead/klu/klu.toml) gave the tt figures within 0.02 n
 ss it had not finished after 25 CPU-minutes and was stopped, as in the cause-finding runs, so the
 deck stays on Sparse. ff, sf and fs were started at the same time; their figures are in the CI
 run that follows.
+
+Strike meters on KLU
+--------------------
+
+The struck side of each strike meter had no diagonal entry in the matrix, and KLU iterated badly
+on it (doc/failures/seu_lv_klu.rst). With a 1e30 ohm resistor there in benches/strike.sp both
+strike decks run on KLU, and seu_fast also uses device bypass. Every run below is at ss, -40 C
+(schematic). The "before" runs are today's decks at commit cedb12f, run with plain ngspice from a
+copy of the deck that ``signoff sim`` wrote (``ngspice -b run.sp`` in the folder, then
+``tclsh benches/seu_post.tcl PERIOD`` with SIGNOFF_VDD set), because their ``signoff sim`` runs
+ran past the bench's minutes on the loaded machine. The others are
+``signoff sim signoff/batstore.toml BENCH --corner ss --out FOLDER``. Six to eight simulations
+shared the machine's eight cores throughout, so the CPU times are longer than on a quiet machine
+and only their ratios carry over. Run folders are under /work/runs/solver.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - folder
+     - CPU time
+     - iterations (all, transient)
+     - accepted, rejected points
+   * - seu_fast, before (KLU)
+     - base_fast_ss_rerun
+     - 1124 s
+     - 104,643, 101,233
+     - 10,304, 2,085
+   * - seu_fast, diagonal
+     - fast_ss_klu_rdiag
+     - 732 s
+     - 62,667, 59,349
+     - 9,654, 1,824
+   * - seu_fast, diagonal and bypass (chosen)
+     - fast_ss_klu_rdiag_bypass
+     - 482 s
+     - 62,899, 59,853
+     - 9,681, 1,864
+   * - seu_lv, before (Sparse 1.3)
+     - base_lv_ss_rerun
+     - 1606 s
+     - 89,617, 89,207
+     - 18,342, 1,841
+   * - seu_lv, KLU with the diagonal (chosen)
+     - lv_ss_klu_rdiag
+     - 1024 s
+     - 88,362, 88,164
+     - 18,200, 1,836
+   * - seu_lv, KLU with the diagonal and bypass
+     - lv_ss_klu_rdiag_bypass
+     - 670 s
+     - 91,878, 91,248
+     - 18,834, 1,824
+
+On seu_fast the gain is in the iterations (10.2 a point before, 6.2 after). On seu_lv the
+iterations hardly change and the gain is in the factorization (395 s on Sparse 1.3 against 89 s
+on KLU). Every run landed 23 of 23 strikes, lost no bit in a single strike or a sequence, made
+no read error and left two section nodes out of band at the end of their windows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - worst onset error
+     - CK bump
+     - recovery
+     - core recovery
+   * - seu_fast, before
+     - 0.94 ps
+     - 0.1568 V
+     - 20.0 ns (window)
+     - 1.5490 ns
+   * - seu_fast, diagonal
+     - 0.97 ps
+     - 0.1568 V
+     - 20.0 ns (window)
+     - 1.5496 ns
+   * - seu_fast, diagonal and bypass
+     - 0.81 ps
+     - 0.1568 V
+     - 20.0 ns (window)
+     - 1.5498 ns
+   * - seu_lv, before
+     - 1.07 ps
+     - 0.2269 V
+     - 100.0 ns (window)
+     - 2.0292 ns
+   * - seu_lv, diagonal
+     - 0.97 ps
+     - 0.2269 V
+     - 100.0 ns (window)
+     - 2.0773 ns
+   * - seu_lv, diagonal and bypass
+     - 0.94 ps
+     - 0.2269 V
+     - 100.0 ns (window)
+     - 2.3510 ns
+
+We held each figure to what the solver can resolve. The counts (strikes landed, bits lost,
+sequence bits lost, read errors, unrecovered nodes) must be equal. The worst onset error may move
+by 1 ps, the width of the trigger's own step, across which the post reads the 20 uA crossing.
+The CK bump may move by 3 mV: it is the largest sample of the struck wordline, and a parabola
+through that sample and its two neighbours (41 to 56 ps apart) peaks up to 2.8 mV beyond it. That
+is 2% of the bump. The post finds a recovery by interpolating linearly between the two samples
+around the band edge, so each struck node's recovery may move by the larger of the two runs'
+sample gaps at that crossing. For the worst core node that gap is 138 ps on seu_fast and 628 ps
+on seu_lv. The recovery figures themselves are set by the section nodes' windows.
+
+We compared every struck node this way, not only the worst. With the diagonal, and on seu_fast
+also with bypass, every node moved by less than its gap (at most 190 ps against 449 ps, on row
+3's QB struck one period after its write, near 585 ns). With bypass on seu_lv, row 0's Q struck
+one period after its write (near 2610 ns) came back in band 0.96 ns later (2.35 ns against
+1.39 ns) against a gap of 569 ps and became the worst core node, so seu_lv runs without bypass.
+The bypass run of an earlier record (seu_fast at tt, core recovery 1.49 against 1.43 ns) was made
+while the meters still lacked their diagonal.
+
+seu_fast at tt, 27 C with the chosen settings (fast_tt_final, 377 CPU-s, 52,025 transient
+iterations over 9,125 accepted points) gave 23 landed, no bit lost, no read error, a worst onset
+error of 0.75 ps, a CK bump of 0.1744 V, a worst recovery of 7.05 ns, a core recovery of 1.43 ns
+and no unrecovered node. The tt run in "Strike steps at full precision" gave the same, with an
+onset error of 0.62 ps. Only ss and this tt run were made. reset_fast shares the slice frame but
+not the strike subcircuits, and its deck is unchanged.

@@ -50,7 +50,8 @@ at 1.4 V at every corner. The macro, mismatch, reset and standby figures come fr
 a clean clone of commit 6357f30 (build/signoff/batstore of that clone); the macro benches have
 used device bypass since, which moved access_ns and idd_ma by 0.03% at tt. The strike figures
 come from `signoff sim` runs of the present benches (doc/records.rst, "Strike steps at full
-precision" and "Low-voltage strikes"). The critical charge comes from a make target outside CI.
+precision", "Low-voltage strikes" and "Strike meters on KLU"). The critical charge comes from a
+make target outside CI.
 doc/records.rst holds every run with its command and folder.
 
 | row | limit | figure | run |
@@ -67,7 +68,7 @@ doc/records.rst holds every run with its command and folder.
 | seu_fast read errors, strike during a read | 0 | 0 at every corner | seu_fast, schematic |
 | seu_lv, bits lost, 1.4 V | 0 | 0 at tt and ss, onsets within 1.1 ps | seu_lv, schematic |
 | recovery_fast at ss (stretch) | 2 ns | 20 ns (section nodes); core nodes 1.70 ns | seu_fast, schematic |
-| recovery_lv at ss (stretch) | 2 ns | 100 ns (section nodes); core nodes 2.03 ns | seu_lv, schematic |
+| recovery_lv at ss (stretch) | 2 ns | 100 ns (section nodes); core nodes 2.08 ns | seu_lv, schematic |
 | smallest critical charge, ss, -40 C | 0.7 pC | 4.05 pC (QB2 low, 1.4 V) | make critical_charge, single cell, schematic |
 | reset_pulse, errors after 0.5 ns RST_N pulses, 1.62 V | 0 | 0 at every corner | reset_fast, schematic |
 | standby at ff, 125 C, 1.98 V (stretch) | 2 uA | 105.1 uA (not met) | standby, schematic |
