@@ -1972,3 +1972,158 @@ error of 0.75 ps, a CK bump of 0.1744 V, a worst recovery of 7.05 ns, a core rec
 and no unrecovered node. The tt run in "Strike steps at full precision" gave the same, with an
 onset error of 0.62 ps. Only ss and this tt run were made. reset_fast shares the slice frame but
 not the strike subcircuits, and its deck is unchanged.
+
+Strike decks in one pass
+------------------------
+
+The strike decks no longer simulate their first 13 periods twice. A quarter period before each
+struck cycle's clock edge the run pauses, measures the CK delay of the latest earlier access of
+that row by that operation, and lays the trigger combs around the expected start. The combs
+went from 25 ps to 50 ps corners, and from 4 ns to 2 ns wide in low-voltage mode (doc/benches.rst
+has the scheme). The CK fall or rise of a struck cycle came within 135 ps of that prediction at
+sf, 1.62 V and within 370 ps at ss, 1.4 V, against half-spans of 0.5 ns and 1 ns.
+
+The runs below are ``signoff sim build/long.toml BENCH --corner C --out FOLDER``, where
+build/long.toml is signoff/batstore.toml with the strike benches' minutes raised to 90, because
+six to nine simulations shared the eight cores and the first ss runs ran past their minutes.
+The old deck ran from a clone of commit cedb12f at the same time as the new one, so the CPU
+times compare with each other but are longer than on a quiet machine. "Meters" is the diagonal
+of the section above, and bypass is device bypass. The fast-mode ss row before is
+base_fast_ss_rerun of that section. Run folders are under /work/runs (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench, corner
+     - deck
+     - folder
+     - analysis CPU
+     - iterations
+     - accepted, rejected points
+   * - seu_fast, sf
+     - before
+     - base_seu_fast_sf
+     - 1157 s
+     - 100,110
+     - 10,233, 1,963
+   * - seu_fast, sf
+     - one pass
+     - me/fast_sf_1
+     - 785 s
+     - 74,173
+     - 7,845, 1,595
+   * - seu_fast, sf
+     - one pass, meters, bypass
+     - me/fast_sf_2
+     - 614 s
+     - 66,431
+     - 7,934, 1,622
+   * - seu_fast, ss
+     - one pass, meters, bypass
+     - me/fast_ss_2
+     - 477 s
+     - 49,133
+     - 7,423, 1,527
+   * - seu_lv, ss
+     - before
+     - base_lv_ss_2
+     - 1562 s
+     - 89,617
+     - 18,342, 1,841
+   * - seu_lv, ss
+     - one pass
+     - me/lv_ss_1
+     - 1110 s
+     - 60,383
+     - 9,827, 1,518
+   * - seu_lv, ss
+     - one pass, meters
+     - me/lv_ss_2
+     - 741 s
+     - 59,670
+     - 9,726, 1,519
+   * - seu_lv, ss
+     - one pass, meters, bypass
+     - me/lv_ss_byp
+     - 580 s
+     - 60,457
+     - 9,866, 1,511
+
+Every run landed 23 of 23 strikes, lost no bit in a single strike or in the sequence, made no
+read error and left the same two section nodes out of band at the end of their windows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench, corner
+     - deck
+     - worst onset error
+     - CK bump
+     - recovery
+     - core recovery
+   * - seu_fast, sf
+     - before
+     - 0.64 ps
+     - 0.1344 V
+     - 20 ns (window)
+     - 1.5655 ns
+   * - seu_fast, sf
+     - one pass
+     - 0.69 ps
+     - 0.1344 V
+     - 20 ns (window)
+     - 1.5010 ns
+   * - seu_fast, sf
+     - one pass, meters, bypass
+     - 0.63 ps
+     - 0.1344 V
+     - 20 ns (window)
+     - 1.4967 ns
+   * - seu_fast, ss
+     - before
+     - 0.94 ps
+     - 0.1568 V
+     - 20 ns (window)
+     - 1.5490 ns
+   * - seu_fast, ss
+     - one pass, meters, bypass
+     - 0.62 ps
+     - 0.1568 V
+     - 20 ns (window)
+     - 1.5586 ns
+   * - seu_lv, ss
+     - before
+     - 1.07 ps
+     - 0.2269 V
+     - 100 ns (window)
+     - 2.0292 ns
+   * - seu_lv, ss
+     - one pass
+     - 1.02 ps
+     - 0.2269 V
+     - 100 ns (window)
+     - 1.8106 ns
+   * - seu_lv, ss
+     - one pass, meters
+     - 1.02 ps
+     - 0.2269 V
+     - 100 ns (window)
+     - 1.8178 ns
+   * - seu_lv, ss
+     - one pass, meters, bypass
+     - 1.07 ps
+     - 0.2269 V
+     - 100 ns (window)
+     - 1.7048 ns
+
+The counts must be equal, the onset error may move by 1 ps and the CK bump by 3 mV, for the
+reasons given in the section above, and all of them held. The core recovery is held to 0.25 ns
+in fast mode and 0.5 ns in low-voltage mode, because the trapezoidal rule rings on the struck
+node and the band crossing moves with the step sequence (doc/failures/core_recovery_ringing.rst).
+Node by node the one-pass decks moved it by up to 0.21 ns at sf (row 0's Q struck after its
+write, 1.57 against 1.35 ns) and 0.43 ns at ss, 1.4 V (row 0's Q struck one period after its
+write, 1.39 ns before, 1.81 and 1.82 ns without bypass, 1.38 ns with it). The worst figure moved
+by 0.07 ns and 0.32 ns. Cut-down runs with reltol 1e-4 (me/conv at sf, me/conv_lv at ss) read
+the first fast strike at 1.487 ns on the new deck and 1.495 ns on the old one, and two
+low-voltage strikes at 1.80 and 1.81 ns, where the benches read 1.42 to 1.79 ns. So both decks
+read core recovery to within the ringing, and in low-voltage mode up to 0.4 ns low.
