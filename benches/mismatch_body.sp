@@ -4,9 +4,21 @@
 .include $ROOT/cells/timing.sp
 .include $ROOT/cells/batstore_ctrl.sp
 .include $ROOT/benches/mismatch_slice.sp
-.include $ROOT/benches/mismatch_probe.sp
 
 .param tr = 100p
+
+* The offset probe runs in a circuit of its own after the pattern (see the control section),
+* so that its sixteen SAE pulses no longer set the slice's time steps. Its amplifier stays here,
+* idle and ahead of xdut, because ngspice draws mismatch in netlist order: the probe's circuit
+* then gets the same draw, and every device of the slice keeps the draw it had with the probe in
+* place. These lines must match benches/mismatch_probe.sp.
+Vddp VDDP 0 {vdd}
+xprobe PROBE_BL PROBE_BLB PROBE_SAE PROBE_OUT PROBE_OUTB VDDP VSS sense_amp
+Cprobe_out PROBE_OUT VSS 2.5f
+Cprobe_outb PROBE_OUTB VSS 2.5f
+Vprobe_sae PROBE_SAE 0 0
+Vprobe_bl PROBE_BL 0 {vdd}
+Vprobe_blb PROBE_BLB 0 {vdd}
 
 * supplies, macro apart from the bench's buffers
 Vddm VDD 0 {vdd}
@@ -66,45 +78,172 @@ xbuf_d15 data_src VSS VSS VDDI VDDI D15 sky130_fd_sc_hd__buf_2
 xload0 Q0 VSS VSS VDDI VDDI qb0 sky130_fd_sc_hd__inv_1
 CQ0 Q0 VSS 20f
 
-* Column 0's rows start opposite to what the pattern writes, so both writes flip their cell.
-.ic v(xdut.xcol0.xcell0.Q)=0 v(xdut.xcol0.xcell0.QB)={vdd} v(xdut.xcol0.xcell0.Q2)=0 v(xdut.xcol0.xcell0.QB2)={vdd}
-+ v(xdut.xcol0.xcell0.QP)={vdd} v(xdut.xcol0.xcell0.QPB)=0 v(xdut.xcol0.xcell0.QN)={vdd} v(xdut.xcol0.xcell0.QNB)=0
-.ic v(xdut.xcol0.xcell15.Q)={vdd} v(xdut.xcol0.xcell15.QB)=0 v(xdut.xcol0.xcell15.Q2)={vdd} v(xdut.xcol0.xcell15.QB2)=0
-+ v(xdut.xcol0.xcell15.QP)=0 v(xdut.xcol0.xcell15.QPB)={vdd} v(xdut.xcol0.xcell15.QN)=0 v(xdut.xcol0.xcell15.QNB)={vdd}
-
-* The other cells of column 0 get a starting state too. Without it, gmin stepping took about
-* 1,800 iterations on one draw and left cell 14 balanced near mid-rail; with it that draw
-* needed 70. Some draws still fall back on gmin stepping.
-.nodeset v(xdut.xcol0.xcell1.Q)={vdd} v(xdut.xcol0.xcell1.QB)=0 v(xdut.xcol0.xcell1.Q2)={vdd} v(xdut.xcol0.xcell1.QB2)=0
-.nodeset v(xdut.xcol0.xcell2.Q)=0 v(xdut.xcol0.xcell2.QB)={vdd} v(xdut.xcol0.xcell2.Q2)=0 v(xdut.xcol0.xcell2.QB2)={vdd}
-.nodeset v(xdut.xcol0.xcell3.Q)={vdd} v(xdut.xcol0.xcell3.QB)=0 v(xdut.xcol0.xcell3.Q2)={vdd} v(xdut.xcol0.xcell3.QB2)=0
-.nodeset v(xdut.xcol0.xcell4.Q)=0 v(xdut.xcol0.xcell4.QB)={vdd} v(xdut.xcol0.xcell4.Q2)=0 v(xdut.xcol0.xcell4.QB2)={vdd}
-.nodeset v(xdut.xcol0.xcell5.Q)={vdd} v(xdut.xcol0.xcell5.QB)=0 v(xdut.xcol0.xcell5.Q2)={vdd} v(xdut.xcol0.xcell5.QB2)=0
-.nodeset v(xdut.xcol0.xcell6.Q)=0 v(xdut.xcol0.xcell6.QB)={vdd} v(xdut.xcol0.xcell6.Q2)=0 v(xdut.xcol0.xcell6.QB2)={vdd}
-.nodeset v(xdut.xcol0.xcell7.Q)={vdd} v(xdut.xcol0.xcell7.QB)=0 v(xdut.xcol0.xcell7.Q2)={vdd} v(xdut.xcol0.xcell7.QB2)=0
-.nodeset v(xdut.xcol0.xcell8.Q)=0 v(xdut.xcol0.xcell8.QB)={vdd} v(xdut.xcol0.xcell8.Q2)=0 v(xdut.xcol0.xcell8.QB2)={vdd}
-.nodeset v(xdut.xcol0.xcell9.Q)={vdd} v(xdut.xcol0.xcell9.QB)=0 v(xdut.xcol0.xcell9.Q2)={vdd} v(xdut.xcol0.xcell9.QB2)=0
-.nodeset v(xdut.xcol0.xcell10.Q)=0 v(xdut.xcol0.xcell10.QB)={vdd} v(xdut.xcol0.xcell10.Q2)=0 v(xdut.xcol0.xcell10.QB2)={vdd}
-.nodeset v(xdut.xcol0.xcell11.Q)={vdd} v(xdut.xcol0.xcell11.QB)=0 v(xdut.xcol0.xcell11.Q2)={vdd} v(xdut.xcol0.xcell11.QB2)=0
-.nodeset v(xdut.xcol0.xcell12.Q)=0 v(xdut.xcol0.xcell12.QB)={vdd} v(xdut.xcol0.xcell12.Q2)=0 v(xdut.xcol0.xcell12.QB2)={vdd}
-.nodeset v(xdut.xcol0.xcell13.Q)={vdd} v(xdut.xcol0.xcell13.QB)=0 v(xdut.xcol0.xcell13.Q2)={vdd} v(xdut.xcol0.xcell13.QB2)=0
-.nodeset v(xdut.xcol0.xcell14.Q)=0 v(xdut.xcol0.xcell14.QB)={vdd} v(xdut.xcol0.xcell14.Q2)=0 v(xdut.xcol0.xcell14.QB2)={vdd}
+* Starting state of column 0. Rows 0 and 15 start opposite to what the pattern writes, so both
+* writes flip their cell, and cells 1 to 14 hold alternating values, each with its sections set
+* as a write leaves them. Without a start, gmin stepping took about 1,800 iterations on one draw
+* and left cell 14 balanced near mid-rail.
+* The nodes are held through 10 mS sources that conduct only at time 0, during the operating
+* point, in place of .ic and .nodeset. ngspice clears the row of every .ic and .nodeset node
+* against every node of the circuit in each operating-point iteration, which cost about 2 ms a
+* node and iteration here and 10 to 64 s of a sample. With a 1 S hold the operating point
+* never converged without gmin stepping. With the sections of cells 1 to 14 left free, gmin
+* stepping took about 2,100 iterations on sample 1 instead of about 390.
+.param start_hold = 10m
+Bhold0_q 0 xdut.xcol0.xcell0.Q I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell0.Q))
+Bhold0_qb 0 xdut.xcol0.xcell0.QB I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell0.QB))
+Bhold0_q2 0 xdut.xcol0.xcell0.Q2 I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell0.Q2))
+Bhold0_qb2 0 xdut.xcol0.xcell0.QB2 I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell0.QB2))
+Bhold0_qp 0 xdut.xcol0.xcell0.QP I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell0.QP))
+Bhold0_qpb 0 xdut.xcol0.xcell0.QPB I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell0.QPB))
+Bhold0_qn 0 xdut.xcol0.xcell0.QN I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell0.QN))
+Bhold0_qnb 0 xdut.xcol0.xcell0.QNB I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell0.QNB))
+Bhold15_q 0 xdut.xcol0.xcell15.Q I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell15.Q))
+Bhold15_qb 0 xdut.xcol0.xcell15.QB I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell15.QB))
+Bhold15_q2 0 xdut.xcol0.xcell15.Q2 I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell15.Q2))
+Bhold15_qb2 0 xdut.xcol0.xcell15.QB2 I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell15.QB2))
+Bhold15_qp 0 xdut.xcol0.xcell15.QP I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell15.QP))
+Bhold15_qpb 0 xdut.xcol0.xcell15.QPB I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell15.QPB))
+Bhold15_qn 0 xdut.xcol0.xcell15.QN I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell15.QN))
+Bhold15_qnb 0 xdut.xcol0.xcell15.QNB I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell15.QNB))
+Bhold1_q 0 xdut.xcol0.xcell1.Q I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell1.Q))
+Bhold1_qb 0 xdut.xcol0.xcell1.QB I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell1.QB))
+Bhold1_q2 0 xdut.xcol0.xcell1.Q2 I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell1.Q2))
+Bhold1_qb2 0 xdut.xcol0.xcell1.QB2 I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell1.QB2))
+Bhold1_qp 0 xdut.xcol0.xcell1.QP I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell1.QP))
+Bhold1_qpb 0 xdut.xcol0.xcell1.QPB I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell1.QPB))
+Bhold1_qn 0 xdut.xcol0.xcell1.QN I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell1.QN))
+Bhold1_qnb 0 xdut.xcol0.xcell1.QNB I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell1.QNB))
+Bhold2_q 0 xdut.xcol0.xcell2.Q I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell2.Q))
+Bhold2_qb 0 xdut.xcol0.xcell2.QB I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell2.QB))
+Bhold2_q2 0 xdut.xcol0.xcell2.Q2 I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell2.Q2))
+Bhold2_qb2 0 xdut.xcol0.xcell2.QB2 I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell2.QB2))
+Bhold2_qp 0 xdut.xcol0.xcell2.QP I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell2.QP))
+Bhold2_qpb 0 xdut.xcol0.xcell2.QPB I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell2.QPB))
+Bhold2_qn 0 xdut.xcol0.xcell2.QN I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell2.QN))
+Bhold2_qnb 0 xdut.xcol0.xcell2.QNB I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell2.QNB))
+Bhold3_q 0 xdut.xcol0.xcell3.Q I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell3.Q))
+Bhold3_qb 0 xdut.xcol0.xcell3.QB I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell3.QB))
+Bhold3_q2 0 xdut.xcol0.xcell3.Q2 I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell3.Q2))
+Bhold3_qb2 0 xdut.xcol0.xcell3.QB2 I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell3.QB2))
+Bhold3_qp 0 xdut.xcol0.xcell3.QP I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell3.QP))
+Bhold3_qpb 0 xdut.xcol0.xcell3.QPB I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell3.QPB))
+Bhold3_qn 0 xdut.xcol0.xcell3.QN I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell3.QN))
+Bhold3_qnb 0 xdut.xcol0.xcell3.QNB I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell3.QNB))
+Bhold4_q 0 xdut.xcol0.xcell4.Q I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell4.Q))
+Bhold4_qb 0 xdut.xcol0.xcell4.QB I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell4.QB))
+Bhold4_q2 0 xdut.xcol0.xcell4.Q2 I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell4.Q2))
+Bhold4_qb2 0 xdut.xcol0.xcell4.QB2 I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell4.QB2))
+Bhold4_qp 0 xdut.xcol0.xcell4.QP I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell4.QP))
+Bhold4_qpb 0 xdut.xcol0.xcell4.QPB I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell4.QPB))
+Bhold4_qn 0 xdut.xcol0.xcell4.QN I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell4.QN))
+Bhold4_qnb 0 xdut.xcol0.xcell4.QNB I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell4.QNB))
+Bhold5_q 0 xdut.xcol0.xcell5.Q I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell5.Q))
+Bhold5_qb 0 xdut.xcol0.xcell5.QB I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell5.QB))
+Bhold5_q2 0 xdut.xcol0.xcell5.Q2 I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell5.Q2))
+Bhold5_qb2 0 xdut.xcol0.xcell5.QB2 I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell5.QB2))
+Bhold5_qp 0 xdut.xcol0.xcell5.QP I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell5.QP))
+Bhold5_qpb 0 xdut.xcol0.xcell5.QPB I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell5.QPB))
+Bhold5_qn 0 xdut.xcol0.xcell5.QN I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell5.QN))
+Bhold5_qnb 0 xdut.xcol0.xcell5.QNB I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell5.QNB))
+Bhold6_q 0 xdut.xcol0.xcell6.Q I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell6.Q))
+Bhold6_qb 0 xdut.xcol0.xcell6.QB I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell6.QB))
+Bhold6_q2 0 xdut.xcol0.xcell6.Q2 I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell6.Q2))
+Bhold6_qb2 0 xdut.xcol0.xcell6.QB2 I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell6.QB2))
+Bhold6_qp 0 xdut.xcol0.xcell6.QP I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell6.QP))
+Bhold6_qpb 0 xdut.xcol0.xcell6.QPB I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell6.QPB))
+Bhold6_qn 0 xdut.xcol0.xcell6.QN I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell6.QN))
+Bhold6_qnb 0 xdut.xcol0.xcell6.QNB I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell6.QNB))
+Bhold7_q 0 xdut.xcol0.xcell7.Q I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell7.Q))
+Bhold7_qb 0 xdut.xcol0.xcell7.QB I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell7.QB))
+Bhold7_q2 0 xdut.xcol0.xcell7.Q2 I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell7.Q2))
+Bhold7_qb2 0 xdut.xcol0.xcell7.QB2 I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell7.QB2))
+Bhold7_qp 0 xdut.xcol0.xcell7.QP I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell7.QP))
+Bhold7_qpb 0 xdut.xcol0.xcell7.QPB I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell7.QPB))
+Bhold7_qn 0 xdut.xcol0.xcell7.QN I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell7.QN))
+Bhold7_qnb 0 xdut.xcol0.xcell7.QNB I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell7.QNB))
+Bhold8_q 0 xdut.xcol0.xcell8.Q I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell8.Q))
+Bhold8_qb 0 xdut.xcol0.xcell8.QB I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell8.QB))
+Bhold8_q2 0 xdut.xcol0.xcell8.Q2 I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell8.Q2))
+Bhold8_qb2 0 xdut.xcol0.xcell8.QB2 I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell8.QB2))
+Bhold8_qp 0 xdut.xcol0.xcell8.QP I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell8.QP))
+Bhold8_qpb 0 xdut.xcol0.xcell8.QPB I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell8.QPB))
+Bhold8_qn 0 xdut.xcol0.xcell8.QN I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell8.QN))
+Bhold8_qnb 0 xdut.xcol0.xcell8.QNB I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell8.QNB))
+Bhold9_q 0 xdut.xcol0.xcell9.Q I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell9.Q))
+Bhold9_qb 0 xdut.xcol0.xcell9.QB I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell9.QB))
+Bhold9_q2 0 xdut.xcol0.xcell9.Q2 I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell9.Q2))
+Bhold9_qb2 0 xdut.xcol0.xcell9.QB2 I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell9.QB2))
+Bhold9_qp 0 xdut.xcol0.xcell9.QP I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell9.QP))
+Bhold9_qpb 0 xdut.xcol0.xcell9.QPB I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell9.QPB))
+Bhold9_qn 0 xdut.xcol0.xcell9.QN I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell9.QN))
+Bhold9_qnb 0 xdut.xcol0.xcell9.QNB I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell9.QNB))
+Bhold10_q 0 xdut.xcol0.xcell10.Q I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell10.Q))
+Bhold10_qb 0 xdut.xcol0.xcell10.QB I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell10.QB))
+Bhold10_q2 0 xdut.xcol0.xcell10.Q2 I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell10.Q2))
+Bhold10_qb2 0 xdut.xcol0.xcell10.QB2 I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell10.QB2))
+Bhold10_qp 0 xdut.xcol0.xcell10.QP I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell10.QP))
+Bhold10_qpb 0 xdut.xcol0.xcell10.QPB I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell10.QPB))
+Bhold10_qn 0 xdut.xcol0.xcell10.QN I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell10.QN))
+Bhold10_qnb 0 xdut.xcol0.xcell10.QNB I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell10.QNB))
+Bhold11_q 0 xdut.xcol0.xcell11.Q I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell11.Q))
+Bhold11_qb 0 xdut.xcol0.xcell11.QB I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell11.QB))
+Bhold11_q2 0 xdut.xcol0.xcell11.Q2 I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell11.Q2))
+Bhold11_qb2 0 xdut.xcol0.xcell11.QB2 I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell11.QB2))
+Bhold11_qp 0 xdut.xcol0.xcell11.QP I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell11.QP))
+Bhold11_qpb 0 xdut.xcol0.xcell11.QPB I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell11.QPB))
+Bhold11_qn 0 xdut.xcol0.xcell11.QN I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell11.QN))
+Bhold11_qnb 0 xdut.xcol0.xcell11.QNB I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell11.QNB))
+Bhold12_q 0 xdut.xcol0.xcell12.Q I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell12.Q))
+Bhold12_qb 0 xdut.xcol0.xcell12.QB I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell12.QB))
+Bhold12_q2 0 xdut.xcol0.xcell12.Q2 I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell12.Q2))
+Bhold12_qb2 0 xdut.xcol0.xcell12.QB2 I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell12.QB2))
+Bhold12_qp 0 xdut.xcol0.xcell12.QP I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell12.QP))
+Bhold12_qpb 0 xdut.xcol0.xcell12.QPB I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell12.QPB))
+Bhold12_qn 0 xdut.xcol0.xcell12.QN I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell12.QN))
+Bhold12_qnb 0 xdut.xcol0.xcell12.QNB I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell12.QNB))
+Bhold13_q 0 xdut.xcol0.xcell13.Q I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell13.Q))
+Bhold13_qb 0 xdut.xcol0.xcell13.QB I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell13.QB))
+Bhold13_q2 0 xdut.xcol0.xcell13.Q2 I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell13.Q2))
+Bhold13_qb2 0 xdut.xcol0.xcell13.QB2 I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell13.QB2))
+Bhold13_qp 0 xdut.xcol0.xcell13.QP I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell13.QP))
+Bhold13_qpb 0 xdut.xcol0.xcell13.QPB I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell13.QPB))
+Bhold13_qn 0 xdut.xcol0.xcell13.QN I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell13.QN))
+Bhold13_qnb 0 xdut.xcol0.xcell13.QNB I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell13.QNB))
+Bhold14_q 0 xdut.xcol0.xcell14.Q I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell14.Q))
+Bhold14_qb 0 xdut.xcol0.xcell14.QB I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell14.QB))
+Bhold14_q2 0 xdut.xcol0.xcell14.Q2 I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell14.Q2))
+Bhold14_qb2 0 xdut.xcol0.xcell14.QB2 I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell14.QB2))
+Bhold14_qp 0 xdut.xcol0.xcell14.QP I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell14.QP))
+Bhold14_qpb 0 xdut.xcol0.xcell14.QPB I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell14.QPB))
+Bhold14_qn 0 xdut.xcol0.xcell14.QN I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell14.QN))
+Bhold14_qnb 0 xdut.xcol0.xcell14.QNB I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell14.QNB))
 
 * Device bypass skips the model evaluation of transistors whose terminals have not moved. It
 * took 45% off the transient and moved write_ratio by 0.4% on a sample at ss, 1.4 V.
 .option klu bypass=1
-.csparam t_stop = {4.5*T}
+.csparam t_stop = {4*T + 9n}
 .csparam supply = {vdd}
 
 .control
 set num_threads=1
 save v(CLK) v(xdut.CK0) v(xdut.CK15) v(xdut.SAE) v(xdut.BL0) v(xdut.BLB0) v(xdut.xcol0.xcell0.Q) v(xdut.xcol0.xcell0.QB) v(xdut.xcol0.xcell15.Q) v(xdut.xcol0.xcell15.QB)
-+ v(probe_decision) v(probe_one) v(probe_zero)
 tran 100p $&t_stop 0 5n
 rusage all
 set wr_singlescale
 set wr_vecnames
 wrdata mismatch.dat v(CLK) v(xdut.CK0) v(xdut.CK15) v(xdut.SAE) v(xdut.BL0) v(xdut.BLB0) v(xdut.xcol0.xcell0.Q) v(xdut.xcol0.xcell0.QB) v(xdut.xcol0.xcell15.Q) v(xdut.xcol0.xcell15.QB)
+
+* Offset probe, in a deck of its own that takes this run's header (models, seed, temperature and
+* supply) from run.sp, the name that signoff gives the deck. With 20 ps steps the search settles:
+* on one draw, 5 ns steps had left the offsets 4 to 16 mV off.
+shell tclsh $ROOT/benches/mismatch_probe_deck.tcl run.sp probe.sp $ROOT/benches/mismatch_probe.sp
+source probe.sp
+set probe_check_one_at = $&probe_check_one_at
+set probe_check_zero_at = $&probe_check_zero_at
+set probe_done = $&probe_done
+set probe_range = $&probe_range
+save v(probe_decision) v(probe_one) v(probe_zero)
+tran 10p $&probe_stop 0 20p
 
 * Probe results. A failed measure keeps the old value, so each starts from a value that the
 * post rejects.
@@ -112,12 +251,12 @@ let check_one = 9
 let check_zero = 9
 let offset_one = 9
 let offset_zero = 9
-meas tran check_one find v(probe_decision) at=$&probe_check_one_at
-meas tran check_zero find v(probe_decision) at=$&probe_check_zero_at
-meas tran offset_one find v(probe_one) at=$&probe_done
-meas tran offset_zero find v(probe_zero) at=$&probe_done
+meas tran check_one find v(probe_decision) at=$probe_check_one_at
+meas tran check_zero find v(probe_decision) at=$probe_check_zero_at
+meas tran offset_one find v(probe_one) at=$probe_done
+meas tran offset_zero find v(probe_zero) at=$probe_done
 echo "sense_amp_probe" > offset.dat
-echo "search_range $&probe_range" >> offset.dat
+echo "search_range $probe_range" >> offset.dat
 echo "check_one $&check_one" >> offset.dat
 echo "check_zero $&check_zero" >> offset.dat
 echo "offset_one $&offset_one" >> offset.dat

@@ -1,4 +1,5 @@
 * Offset probe: a second sense_amp with its own mismatch draw, searched by successive approximation
+* (the body of probe.sp, the deck that mismatch_body.sp writes and runs after the pattern)
 
 * The probe is an identical sense_amp on a supply of its own, its outputs loaded by the gate
 * capacitance of an output latch. Its inputs come from ideal sources, so the offset that it
@@ -10,6 +11,7 @@ Vddp VDDP 0 {vdd}
 xprobe PROBE_BL PROBE_BLB PROBE_SAE PROBE_OUT PROBE_OUTB VDDP VSS sense_amp
 Cprobe_out PROBE_OUT VSS 2.5f
 Cprobe_outb PROBE_OUTB VSS 2.5f
+Vss VSS 0 0
 
 * Start from the reset state. Without it the operating point fell back on gmin stepping for
 * some draws.
@@ -23,6 +25,7 @@ Vprobe_sae PROBE_SAE 0 PULSE(0 {vdd} 2n 100p 100p 3n 4.5n 16)
 .csparam probe_check_one_at = 5.05n
 .csparam probe_check_zero_at = 41.05n
 .csparam probe_done = 74n
+.csparam probe_stop = 75n
 .csparam probe_range = 0.256
 
 * decision, +1 for a one and -1 for a zero

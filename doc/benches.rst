@@ -75,9 +75,15 @@ Q2, QB2, QPB and QN are struck by ``make seu_full`` outside CI, on the same slic
 pattern benches/seu_full_pattern.tcl (16 strikes in both stored states), and by the single-cell
 bench.
 mismatch_lv and mismatch_fast measure the sense amplifier's offset on a second amplifier with
-its own draw, which the deck fires sixteen times during the pattern in a search for each read
-polarity. It includes the whole amplifier's mismatch but not column 0's own draw, and it is
-known to 10 to 20 mV (doc/records.rst, Mismatch benches with a measured amplifier offset).
+its own draw, which is fired sixteen times in a search for each read polarity. It includes the
+whole amplifier's mismatch but not column 0's own draw (doc/records.rst, Mismatch benches with a
+measured amplifier offset). The search runs after the pattern in a small deck of its own
+(probe.sp in the run folder), which the deck writes from its run's header and
+benches/mismatch_probe.sp, with 20 ps steps. The amplifier also stays in the slice's netlist,
+idle and ahead of the slice, because ngspice draws mismatch in netlist order, so both circuits
+give every device the draw that it had when the search ran inside the slice. Column 0 starts
+from held values through sources that conduct only during the operating point (doc/records.rst,
+Cheaper mismatch samples).
 
 The drawn column has its own configuration, signoff/column.toml, of kind analog. ``make layout``
 draws it with Magic from layout/column.tcl into build/layout, and the configuration checks DRC,

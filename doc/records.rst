@@ -2127,3 +2127,175 @@ by 0.07 ns and 0.32 ns. Cut-down runs with reltol 1e-4 (me/conv at sf, me/conv_l
 the first fast strike at 1.487 ns on the new deck and 1.495 ns on the old one, and two
 low-voltage strikes at 1.80 and 1.81 ns, where the benches read 1.42 to 1.79 ns. So both decks
 read core recovery to within the ringing, and in low-voltage mode up to 0.4 ns low.
+
+Cheaper mismatch samples
+------------------------
+
+A mismatch_lv sample at ss, 1.4 V spent 53 to 127 s of analysis on the slice
+(/work/runs/base_mismatch_ss, ``signoff sim signoff/batstore.toml mismatch_lv --corner ss --samples
+6 -j 1``). Three things set that time:
+
+* The operating point cost 10 to 64 s, almost all of it in ngspice's handling of the 62 nodesets
+  and 16 initial conditions. In each operating-point iteration ngspice clears the row of every
+  such node by looking up every node of the circuit in it (10,564 equations), about 2 ms a node
+  and iteration. A direct solve of 75 iterations took 12 s, and the four samples of six that fell
+  back on gmin stepping (1,500 to 2,100 iterations) took 35 to 64 s.
+* The probe's sixteen SAE pulses and their PWL corners are solver breakpoints of the whole slice.
+  After each one ngspice restarts from a tenth of the gap to the next, so the probe doubled the
+  slice's time points (about 1,080 against 520).
+* The transient needs about 7 Newton iterations a point at 7 to 10 ms each, depending on how
+  loaded the machine is.
+
+The deck now holds column 0's starting state through B sources that conduct only at time 0
+(10 mS each, on the same nodes as before and on the sections of cells 1 to 14), runs the probe in
+a deck of its own after the pattern (benches/mismatch_probe_deck.tcl writes it from the run's
+header), and stops at 4T + 9 ns instead of 4.5T. Every device, size and load of the slice is
+unchanged, and so are the solver options of the slice.
+
+Both operating points keep the draw. The probe deck's operating point matches the probe nodes of
+the old run within 5e-15 V, and the slice's periphery and rows 0 and 15 match within 60 uV and
+3 uV (samples 1 and 2). Cells 1 to 14 differ on draws where the old gmin stepping had flipped
+some of them against their nodesets. They now always hold the alternating values that the deck
+asks for.
+
+Time steps and accuracy
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Without the probe's breakpoints the slice takes larger steps, and the figures are sensitive to
+that. On sample 3, with the probe idle and the deck otherwise unchanged (folders under
+/work/runs/mismatch, plain ngspice on copies of the run deck):
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - steps
+     - CK0 rise
+     - write_ratio
+     - split at SAE, read of row 15
+     - analysis
+   * - old deck (probe inside)
+     - tmax 5 ns
+     - 33.95 ns
+     - 0.4036
+     - -1381 mV
+     - 59 s
+   * - m_s3
+     - tmax 5 ns
+     - 33.92 ns
+     - 0.3672
+     - -1395 mV
+     - 30 s
+   * - m_s3_trtol1
+     - trtol 1
+     - 33.60 ns
+     - 0.3687
+     - -1437 mV
+     - 73 s
+   * - m_s3_50p
+     - tmax 50 ps
+     - 33.62 ns
+     - 0.3695
+     - -1438 mV
+     - 111 s
+
+With 5 ns steps the old deck's write_ratio was 0.034 high on this sample and its split about
+57 mV low. The split error comes from sampling: SAE rises between two time points about 0.45 ns
+apart, and the linear interpolation takes in the kickback that follows. The finer settings cost
+two to four times the old deck, so the slice keeps its settings (reltol 1e-3, trtol 7, 5 ns
+maximum step). Tighter steps in the access windows are left for a later change.
+
+The probe is different: it is small enough to run on 20 ps steps for well under a second. With
+5 ns steps its search stopped between codes, and its offsets moved by up to 28 mV with the step
+(below, probe deck alone, folders conv/sN_STEP):
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - old deck
+     - probe alone, 5 ns
+     - probe alone, 20 ps
+     - probe alone, 5 ps
+   * - 1
+     - -41.97 / 30.07
+     - -41.87 / 30.03
+     - -44.00 / 39.87
+     - -44.00 / 38.14
+   * - 2
+     - 50.13 / -50.04
+     - 50.14 / -45.82
+     - 40.00 / -46.00
+     - 40.00 / -46.00
+   * - 3
+     - -26.11 / 14.01
+     - -17.94 / 14.01
+     - -22.00 / 22.00
+     - -22.00 / 22.00
+   * - 4
+     - 62.80 / -98.32
+     - 60.64 / -102.33
+     - 62.00 / -74.00
+     - 62.00 / -74.00
+   * - 5
+     - -38.14 / 38.03
+     - -66.43 / 50.08
+     - -44.00 / 38.00
+     - -46.00 / 38.00
+   * - 6
+     - -45.87 / 45.98
+     - -53.86 / 37.74
+     - -48.00 / 42.00
+     - -48.00 / 42.00
+
+Offsets are offset_one / offset_zero in mV. At 20 ps the offsets are within 2 mV (the search's
+last step) of the 5 ps run, and a one and a zero now mirror each other, as an input offset
+should. The 10 to 20 mV uncertainty of the offset given above was mostly this step error.
+
+Samples 1 to 6 and the 40-sample run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/batstore.toml mismatch_lv --corner ss --samples 40 -j 2 --out
+/work/runs/mismatch/final40b``, schematic, against the old deck (/work/runs/base_mismatch_ss):
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - write_ratio, old / new
+     - margin_mv, old / new
+     - analysis s, old / new
+   * - 1
+     - 0.3622 / 0.3716
+     - 1348.19 / 1338.31
+     - 78.4 / 35.8
+   * - 2
+     - 0.4294 / 0.4060
+     - 1359.35 / 1369.38
+     - 92.7 / 35.1
+   * - 3
+     - 0.4036 / 0.3752
+     - 1366.94 / 1372.97
+     - 58.8 / 33.1
+   * - 4
+     - 0.3814 / 0.3743
+     - 1309.69 / 1313.71
+     - 53.4 / 35.1
+   * - 5
+     - 0.4186 / 0.3975
+     - 1344.04 / 1343.34
+     - 103.0 / 34.2
+   * - 6
+     - 0.4443 / 0.4205
+     - 1371.30 / 1392.04
+     - 127.1 / 33.0
+
+write_ratio moved by -0.028 to +0.009 and margin_mv by -10 to +21 mV, within the old deck's own
+step error on sample 3 (+0.034 and -57 mV against the fine-step runs). On 40 samples margin_lv
+reads 0.0186 and write_lv 0.448 at worst (sample 21), both met. The samples took 31 to 44 s of
+analysis (mean 35.3 s) and 37 to 53 s of ngspice CPU in all (mean 42.9 s). 39 of 40 finished
+their operating point on gmin stepping, in 93 to 332 iterations and 1 to 3 s. The machine was
+loaded throughout. The old and the new deck of sample 1, started together as plain ngspice runs
+(pair_base and pair_new), took 111.5 and 42.4 CPU-s (104.6 and 33.1 s of analysis), so the
+old deck's 78.4 s of the first baseline run corresponds to about 25 s of analysis for the new one.
+The 30 s aim is met in that comparison but not under the load of the 40-sample run.

@@ -266,6 +266,41 @@ check "missing SAE column fails" [expr {$code != 0}] $output
 lassign [run_post $base "" nonsense] code figures output
 check "bad supply fails" [expr {$code != 0}] $output
 
+# probe deck from a run deck's header
+set writer [file join [file dirname $here] benches mismatch_probe_deck.tcl]
+set circuit [file join [file dirname $here] benches mismatch_probe.sp]
+proc write_file {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+proc read_file {path} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+set run_deck [file join $scratch run.sp]
+set probe_deck [file join $scratch probe.sp]
+write_file $run_deck "* run at ss\n.include /kit/corners/ss/specialized_cells.spice\n.option seed=7 \n.temp -40\n.param vdd=1.4\n.include cells.spice\n.param T = 30n\nxdut a b slice\n.end\n"
+set code [catch {exec tclsh $writer $run_deck $probe_deck $circuit 2>@1} output]
+check "probe deck written" [expr {$code == 0 && [file exists $probe_deck]}] $output
+if {[file exists $probe_deck]} {
+    set lines [split [string trim [read_file $probe_deck]] "\n"]
+    check "probe deck keeps the title" [expr {[lindex $lines 0] eq "* run at ss"}] $lines
+    check "probe deck keeps the seed and the cells" [expr {[lsearch $lines ".option seed=7 "] > 0 && [lsearch $lines ".include cells.spice"] > 0}] $lines
+    check "probe deck leaves out the slice" [expr {[lsearch -glob $lines "xdut*"] < 0 && [lsearch -glob $lines ".param T*"] < 0}] $lines
+    check "probe deck ends with the probe circuit" [expr {[lrange $lines end-1 end] eq [list ".include $circuit" ".end"]}] $lines
+}
+write_file $run_deck "* run at ss\n.option seed=7\n.param vdd=1.4\nxdut a b slice\n.end\n"
+set code [catch {exec tclsh $writer $run_deck $probe_deck $circuit 2>@1} output]
+check "run deck without cells fails and leaves no probe deck" [expr {$code != 0 && ![file exists $probe_deck]}] $output
+write_file $run_deck "* run at ss\n.param vdd=1.4\n.include cells.spice\n.end\n"
+set code [catch {exec tclsh $writer $run_deck $probe_deck $circuit 2>@1} output]
+check "run deck without a seed fails" [expr {$code != 0 && ![file exists $probe_deck]}] $output
+set code [catch {exec tclsh $writer [file join $scratch absent.sp] $probe_deck $circuit 2>@1} output]
+check "missing run deck fails" [expr {$code != 0}] $output
+
 file delete -force $scratch
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
