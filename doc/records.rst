@@ -2299,3 +2299,77 @@ loaded throughout. The old and the new deck of sample 1, started together as pla
 (pair_base and pair_new), took 111.5 and 42.4 CPU-s (104.6 and 33.1 s of analysis), so the
 old deck's 78.4 s of the first baseline run corresponds to about 25 s of analysis for the new one.
 The 30 s aim is met in that comparison but not under the load of the 40-sample run.
+
+Cost of a CI run
+----------------
+
+signoff runs every simulation of signoff/batstore.toml in one pool of three slots, because a
+whole-macro run holds 7.3 GB, so the CI time is about the sum of the runs' times over three.
+``bash .ci/run`` on a clean clone of commit d07d80f, with an empty HOME and nothing else running
+on the eight cores, took 4,354 s (72.6 minutes): about 2 minutes for the install, ``make test``
+(152 passed, 0 failed) and ``make layout``, then 4,248 s for batstore (SIGNOFF OPEN, 12,440 CPU-s
+for signoff and every simulation) and, beside it, 212 s for the drawn column (SIGNOFF PASS).
+The earlier figures are those of the CI run of commit cedb12f, which took 5,625 s. Times are per
+run: wall time, and ngspice's analysis time, which leaves out about 6 s of netlist expansion on
+a slice and about 120 s on the whole macro.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - budget a run
+     - cedb12f, a run
+     - d07d80f, wall a run
+     - d07d80f, analysis a run
+     - d07d80f, wall in all
+   * - macro_fast, macro_lv
+     - 12 (15 before)
+     - 450 s
+     - 290 to 420 s
+     - 407 to 532 s
+     - 287 to 417 s
+     - 5,432 s
+   * - seu_fast
+     - 5
+     - 250 s
+     - 430 to 520 s
+     - 361 to 550 s
+     - 352 to 543 s
+     - 2,110 s
+   * - seu_lv
+     - 5
+     - 500 s
+     - 1,030 to 1,200 s
+     - 422 to 638 s
+     - 417 to 632 s
+     - 2,634 s
+   * - mismatch_lv
+     - 40
+     - 30 s
+     - 40 to 80 s
+     - 34 to 43 s
+     - 28 to 36 s
+     - 1,484 s
+   * - reset_fast
+     - 5
+     - 90 s
+     - 90 to 140 s
+     - 55 to 89 s
+     - 49 to 83 s
+     - 331 s
+   * - standby
+     - 1
+     - 120 s
+     - not printed
+     - not printed
+     - not printed
+     - not printed
+
+The standby deck asked ngspice for ``rusage totcputime``, which prints nothing, so its run left
+no time in its log; it now asks for ``rusage all``. The slowest corner of each slice bench is sf.
+The three slots were busy for about 71 minutes. The whole-macro runs alone fill 30 of them, and a
+fifth of each macro run is netlist expansion. The reset bench is within its budget. The
+mismatch samples are within it on analysis time but not with their netlist expansion, the
+low-voltage strike runs are within it at tt only, and the fast strike runs miss it at every
+corner, so the CI stays above its 60-minute budget (signoff/pending, ci_time).

@@ -46,13 +46,12 @@ See doc/design_review.rst for why the published 18-transistor arrangement was no
 
 Figures from the schematic with estimated wire loads, worst over the corners named: tt (27 C),
 ss (-40 C), ff (125 C), sf and fs (-40 C). Fast-mode access is at 1.62 V and low-voltage access
-at 1.4 V at every corner. The macro, mismatch, reset and standby figures come from `.ci/run` on
-a clean clone of commit 6357f30 (build/signoff/batstore of that clone); the macro benches have
-used device bypass since, which moved access_ns and idd_ma by 0.03% at tt. The strike figures
-come from `signoff sim` runs of the present benches (doc/records.rst, "Strike steps at full
-precision", "Low-voltage strikes" and "Strike meters on KLU"). The critical charge comes from a
-make target outside CI.
-doc/records.rst holds every run with its command and folder.
+at 1.4 V at every corner. Every figure but the critical charge comes from `.ci/run` on a clean
+clone of commit d07d80f (build/signoff/batstore and build/signoff/column of that clone, 72.6
+minutes); the critical charge comes from a make target outside CI. The core recovery is read
+through the trapezoidal rule's ringing on the struck node and can read up to 0.4 ns low in
+low-voltage mode (doc/failures/core_recovery_ringing.rst). doc/records.rst holds the runs behind
+these figures with their commands.
 
 | row | limit | figure | run |
 |---|---|---|---|
@@ -60,15 +59,15 @@ doc/records.rst holds every run with its command and folder.
 | function_fast, wrong bits, every corner | 0 | 0 | macro_fast, schematic |
 | function_lv, wrong bits, 1.4 V, every corner | 0 | 0 | macro_lv, schematic |
 | read_fast, clock to last Q, 50 MHz, 1.62 V | 8 ns | 3.33 ns (ss) | macro_fast, schematic |
-| read_lv, clock to last Q, 10 MHz, 1.4 V | 40 ns | 7.81 ns (ss) | macro_lv, schematic |
+| read_lv, clock to last Q, 10 MHz, 1.4 V | 40 ns | 7.80 ns (ss) | macro_lv, schematic |
 | idd, mean supply current, 50 MHz, tt, 1.8 V | 0.6 mA | 0.368 mA | macro_fast, schematic |
-| margin_lv, sigma/mean of split minus measured offset | 0.1666 | 0.0194 (40 samples) | mismatch_lv, schematic |
-| write_lv, flip over write pulse | 0.7 | 0.467 (worst of 40) | mismatch_lv, schematic |
-| seu_fast, bits lost, 1.62 V | 0 | 0 at every corner, onsets within 1 ps | seu_fast, schematic |
+| margin_lv, sigma/mean of split minus measured offset | 0.1666 | 0.0186 (40 samples) | mismatch_lv, schematic |
+| write_lv, flip over write pulse | 0.7 | 0.448 (worst of 40) | mismatch_lv, schematic |
+| seu_fast, bits lost, 1.62 V | 0 | 0 at every corner, onsets within 1.05 ps | seu_fast, schematic |
 | seu_fast read errors, strike during a read | 0 | 0 at every corner | seu_fast, schematic |
-| seu_lv, bits lost, 1.4 V | 0 | 0 at tt and ss, onsets within 1.1 ps | seu_lv, schematic |
-| recovery_fast at ss (stretch) | 2 ns | 20 ns (section nodes); core nodes 1.70 ns | seu_fast, schematic |
-| recovery_lv at ss (stretch) | 2 ns | 100 ns (section nodes); core nodes 2.08 ns | seu_lv, schematic |
+| seu_lv, bits lost, 1.4 V | 0 | 0 at every corner, onsets within 1.07 ps | seu_lv, schematic |
+| recovery_fast at ss (stretch) | 2 ns | 20 ns (section nodes); core nodes 1.56 ns | seu_fast, schematic |
+| recovery_lv at ss (stretch) | 2 ns | 100 ns (section nodes); core nodes 1.70 ns | seu_lv, schematic |
 | smallest critical charge, ss, -40 C | 0.7 pC | 4.05 pC (QB2 low, 1.4 V) | make critical_charge, single cell, schematic |
 | reset_pulse, errors after 0.5 ns RST_N pulses, 1.62 V | 0 | 0 at every corner | reset_fast, schematic |
 | standby at ff, 125 C, 1.98 V (stretch) | 2 uA | 105.1 uA (not met) | standby, schematic |
