@@ -89,134 +89,33 @@ CQ0 Q0 VSS 20f
 * never converged without gmin stepping. With the sections of cells 1 to 14 left free, gmin
 * stepping took about 2,100 iterations on sample 1 instead of about 390.
 .param start_hold = 10m
-Bhold0_q 0 xdut.xcol0.xcell0.Q I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell0.Q))
-Bhold0_qb 0 xdut.xcol0.xcell0.QB I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell0.QB))
-Bhold0_q2 0 xdut.xcol0.xcell0.Q2 I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell0.Q2))
-Bhold0_qb2 0 xdut.xcol0.xcell0.QB2 I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell0.QB2))
-Bhold0_qp 0 xdut.xcol0.xcell0.QP I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell0.QP))
-Bhold0_qpb 0 xdut.xcol0.xcell0.QPB I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell0.QPB))
-Bhold0_qn 0 xdut.xcol0.xcell0.QN I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell0.QN))
-Bhold0_qnb 0 xdut.xcol0.xcell0.QNB I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell0.QNB))
-Bhold15_q 0 xdut.xcol0.xcell15.Q I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell15.Q))
-Bhold15_qb 0 xdut.xcol0.xcell15.QB I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell15.QB))
-Bhold15_q2 0 xdut.xcol0.xcell15.Q2 I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell15.Q2))
-Bhold15_qb2 0 xdut.xcol0.xcell15.QB2 I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell15.QB2))
-Bhold15_qp 0 xdut.xcol0.xcell15.QP I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell15.QP))
-Bhold15_qpb 0 xdut.xcol0.xcell15.QPB I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell15.QPB))
-Bhold15_qn 0 xdut.xcol0.xcell15.QN I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell15.QN))
-Bhold15_qnb 0 xdut.xcol0.xcell15.QNB I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell15.QNB))
-Bhold1_q 0 xdut.xcol0.xcell1.Q I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell1.Q))
-Bhold1_qb 0 xdut.xcol0.xcell1.QB I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell1.QB))
-Bhold1_q2 0 xdut.xcol0.xcell1.Q2 I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell1.Q2))
-Bhold1_qb2 0 xdut.xcol0.xcell1.QB2 I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell1.QB2))
-Bhold1_qp 0 xdut.xcol0.xcell1.QP I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell1.QP))
-Bhold1_qpb 0 xdut.xcol0.xcell1.QPB I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell1.QPB))
-Bhold1_qn 0 xdut.xcol0.xcell1.QN I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell1.QN))
-Bhold1_qnb 0 xdut.xcol0.xcell1.QNB I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell1.QNB))
-Bhold2_q 0 xdut.xcol0.xcell2.Q I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell2.Q))
-Bhold2_qb 0 xdut.xcol0.xcell2.QB I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell2.QB))
-Bhold2_q2 0 xdut.xcol0.xcell2.Q2 I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell2.Q2))
-Bhold2_qb2 0 xdut.xcol0.xcell2.QB2 I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell2.QB2))
-Bhold2_qp 0 xdut.xcol0.xcell2.QP I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell2.QP))
-Bhold2_qpb 0 xdut.xcol0.xcell2.QPB I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell2.QPB))
-Bhold2_qn 0 xdut.xcol0.xcell2.QN I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell2.QN))
-Bhold2_qnb 0 xdut.xcol0.xcell2.QNB I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell2.QNB))
-Bhold3_q 0 xdut.xcol0.xcell3.Q I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell3.Q))
-Bhold3_qb 0 xdut.xcol0.xcell3.QB I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell3.QB))
-Bhold3_q2 0 xdut.xcol0.xcell3.Q2 I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell3.Q2))
-Bhold3_qb2 0 xdut.xcol0.xcell3.QB2 I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell3.QB2))
-Bhold3_qp 0 xdut.xcol0.xcell3.QP I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell3.QP))
-Bhold3_qpb 0 xdut.xcol0.xcell3.QPB I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell3.QPB))
-Bhold3_qn 0 xdut.xcol0.xcell3.QN I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell3.QN))
-Bhold3_qnb 0 xdut.xcol0.xcell3.QNB I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell3.QNB))
-Bhold4_q 0 xdut.xcol0.xcell4.Q I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell4.Q))
-Bhold4_qb 0 xdut.xcol0.xcell4.QB I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell4.QB))
-Bhold4_q2 0 xdut.xcol0.xcell4.Q2 I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell4.Q2))
-Bhold4_qb2 0 xdut.xcol0.xcell4.QB2 I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell4.QB2))
-Bhold4_qp 0 xdut.xcol0.xcell4.QP I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell4.QP))
-Bhold4_qpb 0 xdut.xcol0.xcell4.QPB I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell4.QPB))
-Bhold4_qn 0 xdut.xcol0.xcell4.QN I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell4.QN))
-Bhold4_qnb 0 xdut.xcol0.xcell4.QNB I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell4.QNB))
-Bhold5_q 0 xdut.xcol0.xcell5.Q I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell5.Q))
-Bhold5_qb 0 xdut.xcol0.xcell5.QB I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell5.QB))
-Bhold5_q2 0 xdut.xcol0.xcell5.Q2 I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell5.Q2))
-Bhold5_qb2 0 xdut.xcol0.xcell5.QB2 I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell5.QB2))
-Bhold5_qp 0 xdut.xcol0.xcell5.QP I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell5.QP))
-Bhold5_qpb 0 xdut.xcol0.xcell5.QPB I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell5.QPB))
-Bhold5_qn 0 xdut.xcol0.xcell5.QN I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell5.QN))
-Bhold5_qnb 0 xdut.xcol0.xcell5.QNB I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell5.QNB))
-Bhold6_q 0 xdut.xcol0.xcell6.Q I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell6.Q))
-Bhold6_qb 0 xdut.xcol0.xcell6.QB I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell6.QB))
-Bhold6_q2 0 xdut.xcol0.xcell6.Q2 I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell6.Q2))
-Bhold6_qb2 0 xdut.xcol0.xcell6.QB2 I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell6.QB2))
-Bhold6_qp 0 xdut.xcol0.xcell6.QP I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell6.QP))
-Bhold6_qpb 0 xdut.xcol0.xcell6.QPB I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell6.QPB))
-Bhold6_qn 0 xdut.xcol0.xcell6.QN I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell6.QN))
-Bhold6_qnb 0 xdut.xcol0.xcell6.QNB I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell6.QNB))
-Bhold7_q 0 xdut.xcol0.xcell7.Q I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell7.Q))
-Bhold7_qb 0 xdut.xcol0.xcell7.QB I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell7.QB))
-Bhold7_q2 0 xdut.xcol0.xcell7.Q2 I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell7.Q2))
-Bhold7_qb2 0 xdut.xcol0.xcell7.QB2 I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell7.QB2))
-Bhold7_qp 0 xdut.xcol0.xcell7.QP I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell7.QP))
-Bhold7_qpb 0 xdut.xcol0.xcell7.QPB I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell7.QPB))
-Bhold7_qn 0 xdut.xcol0.xcell7.QN I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell7.QN))
-Bhold7_qnb 0 xdut.xcol0.xcell7.QNB I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell7.QNB))
-Bhold8_q 0 xdut.xcol0.xcell8.Q I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell8.Q))
-Bhold8_qb 0 xdut.xcol0.xcell8.QB I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell8.QB))
-Bhold8_q2 0 xdut.xcol0.xcell8.Q2 I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell8.Q2))
-Bhold8_qb2 0 xdut.xcol0.xcell8.QB2 I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell8.QB2))
-Bhold8_qp 0 xdut.xcol0.xcell8.QP I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell8.QP))
-Bhold8_qpb 0 xdut.xcol0.xcell8.QPB I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell8.QPB))
-Bhold8_qn 0 xdut.xcol0.xcell8.QN I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell8.QN))
-Bhold8_qnb 0 xdut.xcol0.xcell8.QNB I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell8.QNB))
-Bhold9_q 0 xdut.xcol0.xcell9.Q I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell9.Q))
-Bhold9_qb 0 xdut.xcol0.xcell9.QB I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell9.QB))
-Bhold9_q2 0 xdut.xcol0.xcell9.Q2 I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell9.Q2))
-Bhold9_qb2 0 xdut.xcol0.xcell9.QB2 I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell9.QB2))
-Bhold9_qp 0 xdut.xcol0.xcell9.QP I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell9.QP))
-Bhold9_qpb 0 xdut.xcol0.xcell9.QPB I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell9.QPB))
-Bhold9_qn 0 xdut.xcol0.xcell9.QN I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell9.QN))
-Bhold9_qnb 0 xdut.xcol0.xcell9.QNB I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell9.QNB))
-Bhold10_q 0 xdut.xcol0.xcell10.Q I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell10.Q))
-Bhold10_qb 0 xdut.xcol0.xcell10.QB I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell10.QB))
-Bhold10_q2 0 xdut.xcol0.xcell10.Q2 I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell10.Q2))
-Bhold10_qb2 0 xdut.xcol0.xcell10.QB2 I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell10.QB2))
-Bhold10_qp 0 xdut.xcol0.xcell10.QP I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell10.QP))
-Bhold10_qpb 0 xdut.xcol0.xcell10.QPB I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell10.QPB))
-Bhold10_qn 0 xdut.xcol0.xcell10.QN I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell10.QN))
-Bhold10_qnb 0 xdut.xcol0.xcell10.QNB I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell10.QNB))
-Bhold11_q 0 xdut.xcol0.xcell11.Q I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell11.Q))
-Bhold11_qb 0 xdut.xcol0.xcell11.QB I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell11.QB))
-Bhold11_q2 0 xdut.xcol0.xcell11.Q2 I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell11.Q2))
-Bhold11_qb2 0 xdut.xcol0.xcell11.QB2 I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell11.QB2))
-Bhold11_qp 0 xdut.xcol0.xcell11.QP I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell11.QP))
-Bhold11_qpb 0 xdut.xcol0.xcell11.QPB I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell11.QPB))
-Bhold11_qn 0 xdut.xcol0.xcell11.QN I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell11.QN))
-Bhold11_qnb 0 xdut.xcol0.xcell11.QNB I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell11.QNB))
-Bhold12_q 0 xdut.xcol0.xcell12.Q I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell12.Q))
-Bhold12_qb 0 xdut.xcol0.xcell12.QB I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell12.QB))
-Bhold12_q2 0 xdut.xcol0.xcell12.Q2 I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell12.Q2))
-Bhold12_qb2 0 xdut.xcol0.xcell12.QB2 I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell12.QB2))
-Bhold12_qp 0 xdut.xcol0.xcell12.QP I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell12.QP))
-Bhold12_qpb 0 xdut.xcol0.xcell12.QPB I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell12.QPB))
-Bhold12_qn 0 xdut.xcol0.xcell12.QN I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell12.QN))
-Bhold12_qnb 0 xdut.xcol0.xcell12.QNB I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell12.QNB))
-Bhold13_q 0 xdut.xcol0.xcell13.Q I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell13.Q))
-Bhold13_qb 0 xdut.xcol0.xcell13.QB I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell13.QB))
-Bhold13_q2 0 xdut.xcol0.xcell13.Q2 I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell13.Q2))
-Bhold13_qb2 0 xdut.xcol0.xcell13.QB2 I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell13.QB2))
-Bhold13_qp 0 xdut.xcol0.xcell13.QP I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell13.QP))
-Bhold13_qpb 0 xdut.xcol0.xcell13.QPB I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell13.QPB))
-Bhold13_qn 0 xdut.xcol0.xcell13.QN I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell13.QN))
-Bhold13_qnb 0 xdut.xcol0.xcell13.QNB I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell13.QNB))
-Bhold14_q 0 xdut.xcol0.xcell14.Q I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell14.Q))
-Bhold14_qb 0 xdut.xcol0.xcell14.QB I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell14.QB))
-Bhold14_q2 0 xdut.xcol0.xcell14.Q2 I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell14.Q2))
-Bhold14_qb2 0 xdut.xcol0.xcell14.QB2 I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell14.QB2))
-Bhold14_qp 0 xdut.xcol0.xcell14.QP I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell14.QP))
-Bhold14_qpb 0 xdut.xcol0.xcell14.QPB I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell14.QPB))
-Bhold14_qn 0 xdut.xcol0.xcell14.QN I = time > 0 ? 0 : {start_hold} * ({vdd} - v(xdut.xcol0.xcell14.QN))
-Bhold14_qnb 0 xdut.xcol0.xcell14.QNB I = time > 0 ? 0 : {start_hold} * (0 - v(xdut.xcol0.xcell14.QNB))
+.subckt cell_start Q QB Q2 QB2 QP QPB QN QNB bit=0
+Bq 0 Q I = time > 0 ? 0 : {start_hold} * ({bit*vdd} - v(Q))
+Bqb 0 QB I = time > 0 ? 0 : {start_hold} * ({(1-bit)*vdd} - v(QB))
+Bq2 0 Q2 I = time > 0 ? 0 : {start_hold} * ({bit*vdd} - v(Q2))
+Bqb2 0 QB2 I = time > 0 ? 0 : {start_hold} * ({(1-bit)*vdd} - v(QB2))
+Bqp 0 QP I = time > 0 ? 0 : {start_hold} * ({(1-bit)*vdd} - v(QP))
+Bqpb 0 QPB I = time > 0 ? 0 : {start_hold} * ({bit*vdd} - v(QPB))
+Bqn 0 QN I = time > 0 ? 0 : {start_hold} * ({(1-bit)*vdd} - v(QN))
+Bqnb 0 QNB I = time > 0 ? 0 : {start_hold} * ({bit*vdd} - v(QNB))
+.ends cell_start
+
+xstart0 xdut.xcol0.xcell0.Q xdut.xcol0.xcell0.QB xdut.xcol0.xcell0.Q2 xdut.xcol0.xcell0.QB2 xdut.xcol0.xcell0.QP xdut.xcol0.xcell0.QPB xdut.xcol0.xcell0.QN xdut.xcol0.xcell0.QNB cell_start bit=0
+xstart15 xdut.xcol0.xcell15.Q xdut.xcol0.xcell15.QB xdut.xcol0.xcell15.Q2 xdut.xcol0.xcell15.QB2 xdut.xcol0.xcell15.QP xdut.xcol0.xcell15.QPB xdut.xcol0.xcell15.QN xdut.xcol0.xcell15.QNB cell_start bit=1
+xstart1 xdut.xcol0.xcell1.Q xdut.xcol0.xcell1.QB xdut.xcol0.xcell1.Q2 xdut.xcol0.xcell1.QB2 xdut.xcol0.xcell1.QP xdut.xcol0.xcell1.QPB xdut.xcol0.xcell1.QN xdut.xcol0.xcell1.QNB cell_start bit=1
+xstart2 xdut.xcol0.xcell2.Q xdut.xcol0.xcell2.QB xdut.xcol0.xcell2.Q2 xdut.xcol0.xcell2.QB2 xdut.xcol0.xcell2.QP xdut.xcol0.xcell2.QPB xdut.xcol0.xcell2.QN xdut.xcol0.xcell2.QNB cell_start bit=0
+xstart3 xdut.xcol0.xcell3.Q xdut.xcol0.xcell3.QB xdut.xcol0.xcell3.Q2 xdut.xcol0.xcell3.QB2 xdut.xcol0.xcell3.QP xdut.xcol0.xcell3.QPB xdut.xcol0.xcell3.QN xdut.xcol0.xcell3.QNB cell_start bit=1
+xstart4 xdut.xcol0.xcell4.Q xdut.xcol0.xcell4.QB xdut.xcol0.xcell4.Q2 xdut.xcol0.xcell4.QB2 xdut.xcol0.xcell4.QP xdut.xcol0.xcell4.QPB xdut.xcol0.xcell4.QN xdut.xcol0.xcell4.QNB cell_start bit=0
+xstart5 xdut.xcol0.xcell5.Q xdut.xcol0.xcell5.QB xdut.xcol0.xcell5.Q2 xdut.xcol0.xcell5.QB2 xdut.xcol0.xcell5.QP xdut.xcol0.xcell5.QPB xdut.xcol0.xcell5.QN xdut.xcol0.xcell5.QNB cell_start bit=1
+xstart6 xdut.xcol0.xcell6.Q xdut.xcol0.xcell6.QB xdut.xcol0.xcell6.Q2 xdut.xcol0.xcell6.QB2 xdut.xcol0.xcell6.QP xdut.xcol0.xcell6.QPB xdut.xcol0.xcell6.QN xdut.xcol0.xcell6.QNB cell_start bit=0
+xstart7 xdut.xcol0.xcell7.Q xdut.xcol0.xcell7.QB xdut.xcol0.xcell7.Q2 xdut.xcol0.xcell7.QB2 xdut.xcol0.xcell7.QP xdut.xcol0.xcell7.QPB xdut.xcol0.xcell7.QN xdut.xcol0.xcell7.QNB cell_start bit=1
+xstart8 xdut.xcol0.xcell8.Q xdut.xcol0.xcell8.QB xdut.xcol0.xcell8.Q2 xdut.xcol0.xcell8.QB2 xdut.xcol0.xcell8.QP xdut.xcol0.xcell8.QPB xdut.xcol0.xcell8.QN xdut.xcol0.xcell8.QNB cell_start bit=0
+xstart9 xdut.xcol0.xcell9.Q xdut.xcol0.xcell9.QB xdut.xcol0.xcell9.Q2 xdut.xcol0.xcell9.QB2 xdut.xcol0.xcell9.QP xdut.xcol0.xcell9.QPB xdut.xcol0.xcell9.QN xdut.xcol0.xcell9.QNB cell_start bit=1
+xstart10 xdut.xcol0.xcell10.Q xdut.xcol0.xcell10.QB xdut.xcol0.xcell10.Q2 xdut.xcol0.xcell10.QB2 xdut.xcol0.xcell10.QP xdut.xcol0.xcell10.QPB xdut.xcol0.xcell10.QN xdut.xcol0.xcell10.QNB cell_start bit=0
+xstart11 xdut.xcol0.xcell11.Q xdut.xcol0.xcell11.QB xdut.xcol0.xcell11.Q2 xdut.xcol0.xcell11.QB2 xdut.xcol0.xcell11.QP xdut.xcol0.xcell11.QPB xdut.xcol0.xcell11.QN xdut.xcol0.xcell11.QNB cell_start bit=1
+xstart12 xdut.xcol0.xcell12.Q xdut.xcol0.xcell12.QB xdut.xcol0.xcell12.Q2 xdut.xcol0.xcell12.QB2 xdut.xcol0.xcell12.QP xdut.xcol0.xcell12.QPB xdut.xcol0.xcell12.QN xdut.xcol0.xcell12.QNB cell_start bit=0
+xstart13 xdut.xcol0.xcell13.Q xdut.xcol0.xcell13.QB xdut.xcol0.xcell13.Q2 xdut.xcol0.xcell13.QB2 xdut.xcol0.xcell13.QP xdut.xcol0.xcell13.QPB xdut.xcol0.xcell13.QN xdut.xcol0.xcell13.QNB cell_start bit=1
+xstart14 xdut.xcol0.xcell14.Q xdut.xcol0.xcell14.QB xdut.xcol0.xcell14.Q2 xdut.xcol0.xcell14.QB2 xdut.xcol0.xcell14.QP xdut.xcol0.xcell14.QPB xdut.xcol0.xcell14.QN xdut.xcol0.xcell14.QNB cell_start bit=0
 
 * Device bypass skips the model evaluation of transistors whose terminals have not moved. It
 * took 45% off the transient and moved write_ratio by 0.4% on a sample at ss, 1.4 V.
