@@ -102,7 +102,7 @@ CQ15 Q15 VSS 20f
 set num_threads=1
 save i(Vddm)
 tran 50p $&t_stop 0 1n
-rusage totcputime
+rusage all
 meas tran idd_standby avg i(Vddm) from=$&t_from to=$&t_stop
 * the same window 80 ns earlier, to show that the current has settled
 meas tran idd_earlier avg i(Vddm) from=$&t_early to=$&t_early_end

@@ -2367,7 +2367,10 @@ a slice and about 120 s on the whole macro.
      - not printed
 
 The standby deck asked ngspice for ``rusage totcputime``, which prints nothing, so its run left
-no time in its log; it now asks for ``rusage all``. The slowest corner of each slice bench is sf.
+no time in its log. It now asks for ``rusage all``, and ``signoff sim signoff/batstore.toml standby
+--corner ff`` after that change (/work/runs/me/standby_ff, schematic) read the same 105.1 uA in
+367 s of wall time and 231 s of analysis, with the three mismatch samples of the next record
+beside it. The slowest corner of each slice bench is sf.
 The three slots were busy for about 71 minutes. The whole-macro runs alone fill 30 of them, and a
 fifth of each macro run is netlist expansion. The reset bench is within its budget. The
 mismatch samples are within it on analysis time but not with their netlist expansion, the
