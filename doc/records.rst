@@ -2369,8 +2369,11 @@ a slice and about 120 s on the whole macro.
 The standby deck asked ngspice for ``rusage totcputime``, which prints nothing, so its run left
 no time in its log. It now asks for ``rusage all``, and ``signoff sim signoff/batstore.toml standby
 --corner ff`` after that change (/work/runs/me/standby_ff, schematic) read the same 105.1 uA in
-367 s of wall time and 231 s of analysis, with the three mismatch samples of the next record
-beside it. The slowest corner of each slice bench is sf.
+367 s of wall time and 231 s of analysis, with three mismatch samples running beside it. Those
+samples (``signoff sim signoff/batstore.toml mismatch_lv --corner ss --samples 3 -j 3``,
+/work/runs/me/mm_sub) checked the mismatch body after its start holds were restated as one
+subcircuit, also after this CI run: samples 1 to 3 gave the CI run's write ratios, splits and
+offsets exactly. The slowest corner of each slice bench is sf.
 The three slots were busy for about 71 minutes. The whole-macro runs alone fill 30 of them, and a
 fifth of each macro run is netlist expansion. The reset bench is within its budget. The
 mismatch samples are within it on analysis time but not with their netlist expansion, the
