@@ -18,9 +18,15 @@ run cut after 26 periods with reltol 1e-4 read 1.80 ns for row 0's Q struck 0.1 
 write and 1.81 ns for row 3's QB, where the default tolerance reads 1.42 to 1.79 ns, so the
 default figure can read low by up to 0.4 ns in low-voltage mode.
 
-Fix: none in the benches yet. Gear integration removed the ringing in an earlier record at 52%
-more run time, which the CI budget cannot carry, and a damped trapezoidal rule (``xmu`` below
-0.5) was not tried. Until one of them is taken, core_recovery_ns is held to 0.25 ns in fast mode
+Fix: none in the benches yet. After the CI run of commit d07d80f two trials of seu_lv at ss,
+1.4 V changed only the integration (``signoff sim`` of clones with ``xmu=0.4`` or
+``method=gear`` added to the deck's bypass option, /work/runs/me/trial_xmu and trial_gear,
+schematic). Both lost no bit and landed every strike. The damped trapezoidal rule (``xmu=0.4``)
+took 498 s of analysis, no more than the plain rule, removed the ringing from row 0's Q, and
+read row 0's Q and row 3's QB struck 0.1 ns after their writes at 1.84 and 1.86 ns, within
+0.05 ns of the reltol 1e-4 run; its worst core recovery was 2.11 ns. Gear took 699 s and read
+every core node 0.1 to 0.5 ns shorter than either (1.27 and 1.28 ns for the same two). The
+damped rule is the candidate for the strike decks, with a CI run of its own. Until then, core_recovery_ns is held to 0.25 ns in fast mode
 and 0.5 ns in low-voltage mode when a bench changes, and it gates nothing: the recovery rows are
 set by the section nodes, which stay out of band for their whole window. The bit-loss, landing,
 onset and CK-bump figures did not move.
