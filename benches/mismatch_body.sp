@@ -143,6 +143,7 @@ set probe_done = $&probe_done
 set probe_range = $&probe_range
 save v(probe_decision) v(probe_one) v(probe_zero)
 tran 10p $&probe_stop 0 20p
+rusage all
 
 * Probe results. A failed measure keeps the old value, so each starts from a value that the
 * post rejects.

@@ -2373,7 +2373,10 @@ no time in its log. It now asks for ``rusage all``, and ``signoff sim signoff/ba
 samples (``signoff sim signoff/batstore.toml mismatch_lv --corner ss --samples 3 -j 3``,
 /work/runs/me/mm_sub) checked the mismatch body after its start holds were restated as one
 subcircuit, also after this CI run: samples 1 to 3 gave the CI run's write ratios, splits and
-offsets exactly. The slowest corner of each slice bench is sf.
+offsets exactly. The mismatch deck's own times left out its probe deck, which runs after the
+pattern. It now prints its times after the probe too, and .ci/run takes the last wall time of a
+log: on samples 1 and 2 (/work/runs/me/mm_rusage) the probe deck took 1.0 s of analysis and
+1.6 to 1.9 s of wall time, with the same figures. The slowest corner of each slice bench is sf.
 The three slots were busy for about 71 minutes. The whole-macro runs alone fill 30 of them, and a
 fifth of each macro run is netlist expansion. The reset bench is within its budget. The
 mismatch samples are within it on analysis time but not with their netlist expansion, the
