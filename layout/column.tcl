@@ -60,8 +60,8 @@ if {[catch {
         incr index
     }
 
-    # storage nodes of the rows that the strike and mismatch benches reach
-    foreach row {0 1 2 3 15} {
+    # storage nodes of every row, which the strike, mismatch and reset benches probe and hold
+    foreach row {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {
         foreach net {Q QB Q2 QB2 QP QPB QN QNB} { top_label xcell${row}_$net xcell$row $net }
     }
     property FIXED_BBOX "0 $y $tile_width 0"
