@@ -12,10 +12,11 @@ proc fail {message} {
     exit 1
 }
 
+# Column 0 is the drawn column's extraction, so its inner nets are flat (xcell3_q).
 proc node_column {row node} {
     switch -- $node {
         CK - CKB { return [string tolower "xdut.$node$row"] }
-        default { return [string tolower "xdut.xcol0.xcell$row.$node"] }
+        default { return [string tolower "xdut.xcol0.xcell${row}_$node"] }
     }
 }
 

@@ -10,10 +10,11 @@ if {$pattern eq ""} { set pattern [file join [file dirname [info script]] seu_pa
 source $pattern
 source [file join [file dirname [info script]] stimulus.tcl]
 
+# Column 0 is the drawn column's extraction, so its inner nets are flat (xcell3_q).
 proc struck_node {row node} {
     switch -- $node {
         CK - CKB { return "xdut.$node$row" }
-        default { return "xdut.xcol0.xcell$row.$node" }
+        default { return "xdut.xcol0.xcell${row}_$node" }
     }
 }
 
@@ -74,7 +75,7 @@ lappend saved "v(xdut.BL0)" "v(xdut.BLB0)" "v(Q0)"
 for {set index 0} {$index < [llength [seu::strikes]]} {incr index} { lappend saved "i(Vhit$index)" }
 foreach row [lsort -integer $rows] {
     foreach node [concat $seu::core_nodes $seu::section_nodes] {
-        lappend saved "v(xdut.xcol0.xcell$row.$node)"
+        lappend saved "v(xdut.xcol0.xcell${row}_$node)"
     }
 }
 

@@ -27,44 +27,45 @@ xcol13 BL13 BLB13 CK0 CK1 CK2 CK3 CK4 CK5 CK6 CK7 CK8 CK9 CK10 CK11 CK12 CK13 CK
 xcol14 BL14 BLB14 CK0 CK1 CK2 CK3 CK4 CK5 CK6 CK7 CK8 CK9 CK10 CK11 CK12 CK13 CK14 CK15 CKB0 CKB1 CKB2 CKB3 CKB4 CKB5 CKB6 CKB7 CKB8 CKB9 CKB10 CKB11 CKB12 CKB13 CKB14 CKB15 PRE_N WEP DIN14 SAE RSTB Q14 VDD VSS column_load
 xcol15 BL15 BLB15 CK0 CK1 CK2 CK3 CK4 CK5 CK6 CK7 CK8 CK9 CK10 CK11 CK12 CK13 CK14 CK15 CKB0 CKB1 CKB2 CKB3 CKB4 CKB5 CKB6 CKB7 CKB8 CKB9 CKB10 CKB11 CKB12 CKB13 CKB14 CKB15 PRE_N WEP DIN15 SAE RSTB Q15 VDD VSS column_load
 
-* row wires, 145 um of metal 2 each
-CCK0 CK0 VSS 17.4f
-CCKB0 CKB0 VSS 17.4f
-CCK1 CK1 VSS 17.4f
-CCKB1 CKB1 VSS 17.4f
-CCK2 CK2 VSS 17.4f
-CCKB2 CKB2 VSS 17.4f
-CCK3 CK3 VSS 17.4f
-CCKB3 CKB3 VSS 17.4f
-CCK4 CK4 VSS 17.4f
-CCKB4 CKB4 VSS 17.4f
-CCK5 CK5 VSS 17.4f
-CCKB5 CKB5 VSS 17.4f
-CCK6 CK6 VSS 17.4f
-CCKB6 CKB6 VSS 17.4f
-CCK7 CK7 VSS 17.4f
-CCKB7 CKB7 VSS 17.4f
-CCK8 CK8 VSS 17.4f
-CCKB8 CKB8 VSS 17.4f
-CCK9 CK9 VSS 17.4f
-CCKB9 CKB9 VSS 17.4f
-CCK10 CK10 VSS 17.4f
-CCKB10 CKB10 VSS 17.4f
-CCK11 CK11 VSS 17.4f
-CCKB11 CKB11 VSS 17.4f
-CCK12 CK12 VSS 17.4f
-CCKB12 CKB12 VSS 17.4f
-CCK13 CK13 VSS 17.4f
-CCKB13 CKB13 VSS 17.4f
-CCK14 CK14 VSS 17.4f
-CCKB14 CKB14 VSS 17.4f
-CCK15 CK15 VSS 17.4f
-CCKB15 CKB15 VSS 17.4f
+* row wires over the 15 schematic columns, 5.13 fF of CK and 2.77 fF of CKB a tile in the drawn
+* column's extraction
+CCK0 CK0 VSS 77.0f
+CCKB0 CKB0 VSS 41.6f
+CCK1 CK1 VSS 77.0f
+CCKB1 CKB1 VSS 41.6f
+CCK2 CK2 VSS 77.0f
+CCKB2 CKB2 VSS 41.6f
+CCK3 CK3 VSS 77.0f
+CCKB3 CKB3 VSS 41.6f
+CCK4 CK4 VSS 77.0f
+CCKB4 CKB4 VSS 41.6f
+CCK5 CK5 VSS 77.0f
+CCKB5 CKB5 VSS 41.6f
+CCK6 CK6 VSS 77.0f
+CCKB6 CKB6 VSS 41.6f
+CCK7 CK7 VSS 77.0f
+CCKB7 CKB7 VSS 41.6f
+CCK8 CK8 VSS 77.0f
+CCKB8 CKB8 VSS 41.6f
+CCK9 CK9 VSS 77.0f
+CCKB9 CKB9 VSS 41.6f
+CCK10 CK10 VSS 77.0f
+CCKB10 CKB10 VSS 41.6f
+CCK11 CK11 VSS 77.0f
+CCKB11 CKB11 VSS 41.6f
+CCK12 CK12 VSS 77.0f
+CCKB12 CKB12 VSS 41.6f
+CCK13 CK13 VSS 77.0f
+CCKB13 CKB13 VSS 41.6f
+CCK14 CK14 VSS 77.0f
+CCKB14 CKB14 VSS 41.6f
+CCK15 CK15 VSS 77.0f
+CCKB15 CKB15 VSS 41.6f
 
-* column control wires across the 112 um array, 130 um with the stubs
-CPRE_N PRE_N VSS 15.6f
-CWEP WEP VSS 15.6f
-CSAE SAE VSS 15.6f
-CRSTB RSTB VSS 15.6f
+* column control wires over the 15 schematic columns, 15 times the drawn column's extracted figure
+CPRE_N PRE_N VSS 31.4f
+CWEP WEP VSS 110f
+CSAE SAE VSS 97f
+CRSTB RSTB VSS 90f
 
 .ends batstore

@@ -26,8 +26,9 @@ XWD BL BLB DIN WEP VDD VSS write_driver
 XSA BL BLB SAE OUT OUTB VDD VSS sense_amp
 XOUT OUT OUTB RST_N Q VDD VSS out_latch
 
-* bitline wire estimate, 100 um of metal 1, left out of the drawn column's schematic
-CBL BL VSS 12f
-CBLB BLB VSS 12f
+* bitline wire estimates from the drawn column's extraction (signoff extract, every capacitor on
+* BL and BLB summed), left out of the drawn column's schematic
+CBL BL VSS 83f
+CBLB BLB VSS 89f
 
 .ends column

@@ -7,9 +7,10 @@ XPRI RST RST_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134
 XNRI RST RST_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 
 * set side, SET = not(OUTB and HOLD_N or RST)
-XPS1 SET RST PS VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.2268 pd=1.96 ps=2.22
-XPS2 PS OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.2268 pd=1.96 ps=2.22
-XPS3 PS HOLD_N VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1176 as=0.2268 pd=1.96 ps=2.22
+* SET must rise well inside SAE's high time, through two devices in series and 8 fF of drawn wire
+XPS1 SET RST PS VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.3402 pd=2.54 ps=3.06 $ drawn wire on SET
+XPS2 PS OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.3402 pd=2.54 ps=3.06 $ drawn wire on SET
+XPS3 PS HOLD_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.1764 as=0.3402 pd=2.54 ps=3.06 $ drawn wire on SET
 XNS1 SET OUTB NS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.0588 pd=1.38 ps=1.12
 XNS2 NS HOLD_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0588 as=0.1134 pd=1.12 ps=1.38
 XNS3 SET RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38

@@ -55,7 +55,7 @@ XNCKB CKB DRIVEB VSS VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.62 as=1.62 pd
 .subckt row_decoder_ckload CK VDD VSS
 XNGATE VSS CK VSS VSS sky130_fd_pr__nfet_01v8 w=41.6 l=0.20 ad=0 as=0 pd=0 ps=0 $ 64 access gates
 XPDIFF VDD VDD CK VDD sky130_fd_pr__pfet_01v8 w=13.44 l=0.40 ad=0 as=3.629 pd=0 ps=44.16 $ 32 set-device sources
-CWIRE CK VSS 17.4f
+CWIRE CK VSS 82f $ 16 tiles of CK, drawn column's extraction
 .ends row_decoder_ckload
 
 .subckt row_decoder A0 A1 A2 A3 WLEN CK0 CK1 CK2 CK3 CK4 CK5 CK6 CK7 CK8 CK9 CK10 CK11 CK12 CK13 CK14 CK15

@@ -22,12 +22,13 @@ XPRS SIDE SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 
 * output buffers
 * Equal first stages on both latch nodes, so the output latch's state-dependent load never
 * reaches the decision. Loaded unevenly, the amplifier showed 17 mV of hysteresis at ss, 1.4 V.
-XPBUF1 LATCH_N LATCH VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-XNBUF1 LATCH_N LATCH VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+* The first stages drive 8 fF of drawn wire, which minimum devices took 0.7 ns to swing at ss.
+XPBUF1 LATCH_N LATCH VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3402 as=0.3402 pd=3.06 ps=3.06 $ drawn wire on LATCH_N
+XNBUF1 LATCH_N LATCH VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1755 as=0.1755 pd=1.84 ps=1.84 $ drawn wire on LATCH_N
 XPBUF2 OUT LATCH_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3402 as=0.3402 pd=3.06 ps=3.06 $ drives the output latch
 XNBUF2 OUT LATCH_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1755 as=0.1755 pd=1.84 ps=1.84
-XPBUFB1 LATCHB_N LATCHB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-XNBUFB1 LATCHB_N LATCHB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+XPBUFB1 LATCHB_N LATCHB VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3402 as=0.3402 pd=3.06 ps=3.06 $ drawn wire on LATCHB_N
+XNBUFB1 LATCHB_N LATCHB VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1755 as=0.1755 pd=1.84 ps=1.84 $ drawn wire on LATCHB_N
 XPBUFB2 OUTB LATCHB_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3402 as=0.3402 pd=3.06 ps=3.06 $ drives the output latch
 XNBUFB2 OUTB LATCHB_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1755 as=0.1755 pd=1.84 ps=1.84
 

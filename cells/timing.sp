@@ -55,11 +55,21 @@ XNREADYLOAD VSS READY VSS VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.15 ad=2.16 as=2.
 XPREADYLOAD VDD READY VDD VDD sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.16 as=2.16 pd=16.54 ps=16.54
 CREADYWIRE READY VSS 12f
 
+* read done, low once RBL has fallen in a read
+* The wordline falls straight from the replica in a read, two gates after DONE and without the
+* access flop's clear, so the bitline stops swinging soon after SAE. A write keeps its full pulse.
+XPRDG1 READ_GO DONE VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XPRDG2 READ_GO WE_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XNRDG1 READ_GO DONE RDGM VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.14 pd=2.54 ps=2.28
+XNRDG2 RDGM WE_N VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.14 as=0.27 pd=2.28 ps=2.54
+
 * WLEN driver
 XPWL1 WLEN1_N ACC VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 XPWL2 WLEN1_N READY VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XNWL1 WLEN1_N READY WLM VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.14 pd=2.54 ps=2.28
-XNWL2 WLM ACC VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.14 as=0.27 pd=2.28 ps=2.54
+XPWL6 WLEN1_N READ_GO VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XNWL1 WLEN1_N READY WLM VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.21 pd=3.54 ps=3.28 $ three in series
+XNWL2 WLM ACC WLM2 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.21 as=0.21 pd=3.28 ps=3.28 $ three in series
+XNWL6 WLM2 READ_GO VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.21 as=0.405 pd=3.28 ps=3.54 $ three in series
 XPWL3 WLEN2 WLEN1_N VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
 XNWL3 WLEN2 WLEN1_N VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 XPWL4 WLEN3_N WLEN2 VDD VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.62 as=1.62 pd=12.54 ps=12.54
@@ -71,9 +81,9 @@ XNWL5 WLEN WLEN3_N VSS VSS sky130_fd_pr__nfet_01v8 w=10.0 l=0.15 ad=2.7 as=2.7 p
 XREPLICAROW VDD VDD WLEN RWL RWLB VDD VSS row_decoder_row
 XNRWLGATE VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=39.0 l=0.20 ad=0 as=0 pd=0 ps=0 $ 60 access gates
 XPRWLDIFF VDD VDD RWL VDD sky130_fd_pr__pfet_01v8 w=13.44 l=0.40 ad=0 as=3.629 pd=0 ps=44.16 $ 32 set-device sources
-CRWLWIRE RWL VSS 17.4f
+CRWLWIRE RWL VSS 82f $ 16 tiles of CK, drawn column's extraction
 XNRWLBDIFF VSS VSS RWLB VSS sky130_fd_pr__nfet_01v8 w=13.44 l=0.60 ad=0 as=3.629 pd=0 ps=44.16 $ 32 set-device sources
-CRWLBWIRE RWLB VSS 17.4f
+CRWLBWIRE RWLB VSS 44.4f $ 16 tiles of CKB, drawn column's extraction
 
 * replica section nodes
 * WEP waits until a copy of each section node has reached its access level. A cell that flips
@@ -109,7 +119,7 @@ XNIDLE RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=18.2 l=0.20 ad=4.914 as=0 pd=36
 XPRBL RBL PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.16 as=2.16 pd=16.54 ps=16.54 $ recharges the added capacitance too
 XNRBLWRITE RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.54 as=0 pd=4.54 ps=0 $ write driver drain
 XNRBLSENSE VSS RBL VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=0.30 ad=0 as=0 pd=0 ps=0 $ sense amplifier input
-CRBLWIRE RBL VSS 12f
+CRBLWIRE RBL VSS 86f $ mean of the drawn column's extracted BL and BLB wiring
 
 * low-voltage mode capacitance
 * The capacitor node is held at VDD while it is switched out, so it shares no charge with RBL

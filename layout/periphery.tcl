@@ -26,23 +26,23 @@ begin_tile write_driver
 set_tracks 0 {DIN_N VDD WEP_N BL HIGH_BL HIGH_BLB BLB}
 set_tracks 1 {DIN WEP WEP_N DIN_N   DIN_N WEP_N VSS BL LOW_BL LOW_BLB BLB}
 set_tracks 2 {DIN WEP DIN_N}
-set yp [row_y 0 p 3.0]
+set yp [row_y 0 p 4.5]
 chain [u 0.80] $yp {
-    {XPINV p 0.84 0.15 0 0}
-    {XPWEPN p 0.84 0.15 0 0.27}
-    {XPBLE p 3.0 0.15 0 0.27}
-    {XPBLD p 3.0 0.15 0 0.27}
-    {XPBLBD p 3.0 0.15 1 0.27}
-    {XPBLBE p 3.0 0.15 1 0.27}
+    {XPINV p 1.26 0.15 0 0}
+    {XPWEPN p 1.68 0.15 0 0.27}
+    {XPBLE p 4.5 0.15 0 0.27}
+    {XPBLD p 4.5 0.15 0 0.27}
+    {XPBLBD p 4.5 0.15 1 0.27}
+    {XPBLBE p 4.5 0.15 1 0.27}
 }
-set yn [row_y 1 n 2.0]
+set yn [row_y 1 n 3.0]
 chain [u 0.80] $yn {
-    {XNINV n 0.42 0.15 0 0}
-    {XNWEPN n 0.42 0.15 0 0.27}
-    {XNBLE n 2.0 0.15 0 0.27}
-    {XNBLD n 2.0 0.15 0 0.27}
-    {XNBLBD n 2.0 0.15 1 0.27}
-    {XNBLBE n 2.0 0.15 1 0.27}
+    {XNINV n 0.65 0.15 0 0}
+    {XNWEPN n 0.84 0.15 0 0.27}
+    {XNBLE n 3.0 0.15 0 0.27}
+    {XNBLD n 3.0 0.15 0 0.27}
+    {XNBLBD n 3.0 0.15 1 0.27}
+    {XNBLBE n 3.0 0.15 1 0.27}
 }
 foreach {dev d g s} {
     XPINV DIN_N DIN VDD  XPWEPN WEP_N WEP VDD  XPBLE BL WEP_N HIGH_BL  XPBLD HIGH_BL DIN_N VDD
@@ -55,7 +55,7 @@ foreach {dev d g s} {
 tie_after XPBLBE n VDD 0
 tie_after XNBLBE p VSS 1
 finish_tile {BL full VDD full BLB full VSS full DIN local WEP local DIN_N local WEP_N local} \
-    {BL m3 BLB m3 DIN m2 WEP m2 VDD m3 VSS m3} [list [list top - $yp 3.0]]
+    {BL m3 BLB m3 DIN m2 WEP m2 VDD m3 VSS m3} [list [list top - $yp 4.5]]
 
 # sense amplifier. The input pair is split into two fingers a side in two chains, A B and
 # B A, so the pair is common-centroid. Each chain ends in dummies shorted to the drain node
@@ -73,9 +73,9 @@ chain [u 0.80] $yp {
     {XPRO p 0.42 0.15 1 abut}
     {XPRSB p 0.42 0.15 0 0.27}
     {XPRS p 0.42 0.15 1 abut}
-    {XPBUF1 p 0.42 0.15 0 0.27}
+    {XPBUF1 p 1.26 0.15 0 0.27}
     {XPBUF2 p 1.26 0.15 0 0.27}
-    {XPBUFB1 p 0.42 0.15 0 0.27}
+    {XPBUFB1 p 1.26 0.15 0 0.27}
     {XPBUFB2 p 1.26 0.15 0 0.27}
 }
 bridge XPROB XPRO
@@ -96,9 +96,9 @@ chain [u 0.80] $yn1 {
 }
 set yn2 [row_y 2 n 0.65]
 chain [u 0.80] $yn2 {
-    {XNBUF1 n 0.42 0.15 0 0}
+    {XNBUF1 n 0.65 0.15 0 0}
     {XNBUF2 n 0.65 0.15 0 0.27}
-    {XNBUFB1 n 0.42 0.15 0 0.27}
+    {XNBUFB1 n 0.65 0.15 0 0.27}
     {XNBUFB2 n 0.65 0.15 0 0.27}
 }
 foreach {dev d g} {XPLB LATCHB LATCH  XPL LATCH LATCHB  XPBUF1 LATCH_N LATCH  XPBUF2 OUT LATCH_N
@@ -137,9 +137,9 @@ set_tracks 2 {RST_N OUTB HOLD_N RST SET OUT}
 set yp [row_y 0 p 1.26]
 chain [u 0.80] $yp {
     {XPRI p 0.42 0.15 0 0}
-    {XPS1 p 0.84 0.15 0 0.27}
-    {XPS2 p 0.84 0.15 0 0.27}
-    {XPS3 p 0.84 0.15 0 0.27}
+    {XPS1 p 1.26 0.15 0 0.27}
+    {XPS2 p 1.26 0.15 0 0.27}
+    {XPS3 p 1.26 0.15 0 0.27}
     {XPH1 p 0.42 0.15 0 0.27}
     {XPH2 p 0.42 0.15 0 0.27}
     {XPH3 p 0.42 0.15 0 0.27}
