@@ -1,4 +1,4 @@
-* Shared body of the mismatch benches: slice, short pattern, split at SAE and an amplifier offset probe
+* Shared body of the mismatch benches: slice, short pattern, split at SAE and the amplifier offset
 
 .include $ROOT/cells/column.sp
 .include $ROOT/cells/timing.sp
@@ -6,19 +6,6 @@
 .include $ROOT/benches/mismatch_slice.sp
 
 .param tr = 100p
-
-* The offset probe runs in a circuit of its own after the pattern (see the control section),
-* so that its sixteen SAE pulses no longer set the slice's time steps. Its amplifier stays here,
-* idle and ahead of xdut, because ngspice draws mismatch in netlist order: the probe's circuit
-* then gets the same draw, and every device of the slice keeps the draw it had with the probe in
-* place. These lines must match benches/mismatch_probe.sp.
-Vddp VDDP 0 {vdd}
-xprobe PROBE_BL PROBE_BLB PROBE_SAE PROBE_OUT PROBE_OUTB VDDP VSS sense_amp
-Cprobe_out PROBE_OUT VSS 2.5f
-Cprobe_outb PROBE_OUTB VSS 2.5f
-Vprobe_sae PROBE_SAE 0 0
-Vprobe_bl PROBE_BL 0 {vdd}
-Vprobe_blb PROBE_BLB 0 {vdd}
 
 * supplies, macro apart from the bench's buffers
 Vddm VDD 0 {vdd}
@@ -33,7 +20,8 @@ xdut CLK CEN WEN A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D
 *   word  0    15    0    15
 *   data  P    N     -    -
 * with P = A5C3, so bit 0 writes and reads both values
-VCLK_SRC clk_src 0 PULSE(0 {vdd} {T} {tr} {tr} {T/2-tr} {T})
+* four clock pulses, so no access starts during the offset search
+VCLK_SRC clk_src 0 PULSE(0 {vdd} {T} {tr} {tr} {T/2-tr} {T} 4)
 xbuf_clk clk_src VSS VSS VDDI VDDI CLK sky130_fd_sc_hd__buf_2
 VCEN_SRC cen_src 0 0
 xbuf_cen cen_src VSS VSS VDDI VDDI CEN sky130_fd_sc_hd__buf_2
@@ -100,65 +88,26 @@ Bqn 0 QN I = time > 0 ? 0 : {start_hold} * ({(1-bit)*vdd} - v(QN))
 Bqnb 0 QNB I = time > 0 ? 0 : {start_hold} * ({bit*vdd} - v(QNB))
 .ends cell_start
 
-xstart0 xdut.xcol0.xcell0.Q xdut.xcol0.xcell0.QB xdut.xcol0.xcell0.Q2 xdut.xcol0.xcell0.QB2 xdut.xcol0.xcell0.QP xdut.xcol0.xcell0.QPB xdut.xcol0.xcell0.QN xdut.xcol0.xcell0.QNB cell_start bit=0
-xstart15 xdut.xcol0.xcell15.Q xdut.xcol0.xcell15.QB xdut.xcol0.xcell15.Q2 xdut.xcol0.xcell15.QB2 xdut.xcol0.xcell15.QP xdut.xcol0.xcell15.QPB xdut.xcol0.xcell15.QN xdut.xcol0.xcell15.QNB cell_start bit=1
-xstart1 xdut.xcol0.xcell1.Q xdut.xcol0.xcell1.QB xdut.xcol0.xcell1.Q2 xdut.xcol0.xcell1.QB2 xdut.xcol0.xcell1.QP xdut.xcol0.xcell1.QPB xdut.xcol0.xcell1.QN xdut.xcol0.xcell1.QNB cell_start bit=1
-xstart2 xdut.xcol0.xcell2.Q xdut.xcol0.xcell2.QB xdut.xcol0.xcell2.Q2 xdut.xcol0.xcell2.QB2 xdut.xcol0.xcell2.QP xdut.xcol0.xcell2.QPB xdut.xcol0.xcell2.QN xdut.xcol0.xcell2.QNB cell_start bit=0
-xstart3 xdut.xcol0.xcell3.Q xdut.xcol0.xcell3.QB xdut.xcol0.xcell3.Q2 xdut.xcol0.xcell3.QB2 xdut.xcol0.xcell3.QP xdut.xcol0.xcell3.QPB xdut.xcol0.xcell3.QN xdut.xcol0.xcell3.QNB cell_start bit=1
-xstart4 xdut.xcol0.xcell4.Q xdut.xcol0.xcell4.QB xdut.xcol0.xcell4.Q2 xdut.xcol0.xcell4.QB2 xdut.xcol0.xcell4.QP xdut.xcol0.xcell4.QPB xdut.xcol0.xcell4.QN xdut.xcol0.xcell4.QNB cell_start bit=0
-xstart5 xdut.xcol0.xcell5.Q xdut.xcol0.xcell5.QB xdut.xcol0.xcell5.Q2 xdut.xcol0.xcell5.QB2 xdut.xcol0.xcell5.QP xdut.xcol0.xcell5.QPB xdut.xcol0.xcell5.QN xdut.xcol0.xcell5.QNB cell_start bit=1
-xstart6 xdut.xcol0.xcell6.Q xdut.xcol0.xcell6.QB xdut.xcol0.xcell6.Q2 xdut.xcol0.xcell6.QB2 xdut.xcol0.xcell6.QP xdut.xcol0.xcell6.QPB xdut.xcol0.xcell6.QN xdut.xcol0.xcell6.QNB cell_start bit=0
-xstart7 xdut.xcol0.xcell7.Q xdut.xcol0.xcell7.QB xdut.xcol0.xcell7.Q2 xdut.xcol0.xcell7.QB2 xdut.xcol0.xcell7.QP xdut.xcol0.xcell7.QPB xdut.xcol0.xcell7.QN xdut.xcol0.xcell7.QNB cell_start bit=1
-xstart8 xdut.xcol0.xcell8.Q xdut.xcol0.xcell8.QB xdut.xcol0.xcell8.Q2 xdut.xcol0.xcell8.QB2 xdut.xcol0.xcell8.QP xdut.xcol0.xcell8.QPB xdut.xcol0.xcell8.QN xdut.xcol0.xcell8.QNB cell_start bit=0
-xstart9 xdut.xcol0.xcell9.Q xdut.xcol0.xcell9.QB xdut.xcol0.xcell9.Q2 xdut.xcol0.xcell9.QB2 xdut.xcol0.xcell9.QP xdut.xcol0.xcell9.QPB xdut.xcol0.xcell9.QN xdut.xcol0.xcell9.QNB cell_start bit=1
-xstart10 xdut.xcol0.xcell10.Q xdut.xcol0.xcell10.QB xdut.xcol0.xcell10.Q2 xdut.xcol0.xcell10.QB2 xdut.xcol0.xcell10.QP xdut.xcol0.xcell10.QPB xdut.xcol0.xcell10.QN xdut.xcol0.xcell10.QNB cell_start bit=0
-xstart11 xdut.xcol0.xcell11.Q xdut.xcol0.xcell11.QB xdut.xcol0.xcell11.Q2 xdut.xcol0.xcell11.QB2 xdut.xcol0.xcell11.QP xdut.xcol0.xcell11.QPB xdut.xcol0.xcell11.QN xdut.xcol0.xcell11.QNB cell_start bit=1
-xstart12 xdut.xcol0.xcell12.Q xdut.xcol0.xcell12.QB xdut.xcol0.xcell12.Q2 xdut.xcol0.xcell12.QB2 xdut.xcol0.xcell12.QP xdut.xcol0.xcell12.QPB xdut.xcol0.xcell12.QN xdut.xcol0.xcell12.QNB cell_start bit=0
-xstart13 xdut.xcol0.xcell13.Q xdut.xcol0.xcell13.QB xdut.xcol0.xcell13.Q2 xdut.xcol0.xcell13.QB2 xdut.xcol0.xcell13.QP xdut.xcol0.xcell13.QPB xdut.xcol0.xcell13.QN xdut.xcol0.xcell13.QNB cell_start bit=1
-xstart14 xdut.xcol0.xcell14.Q xdut.xcol0.xcell14.QB xdut.xcol0.xcell14.Q2 xdut.xcol0.xcell14.QB2 xdut.xcol0.xcell14.QP xdut.xcol0.xcell14.QPB xdut.xcol0.xcell14.QN xdut.xcol0.xcell14.QNB cell_start bit=0
+xstart0 xdut.xcol0.xcell0_q xdut.xcol0.xcell0_qb xdut.xcol0.xcell0_q2 xdut.xcol0.xcell0_qb2 xdut.xcol0.xcell0_qp xdut.xcol0.xcell0_qpb xdut.xcol0.xcell0_qn xdut.xcol0.xcell0_qnb cell_start bit=0
+xstart15 xdut.xcol0.xcell15_q xdut.xcol0.xcell15_qb xdut.xcol0.xcell15_q2 xdut.xcol0.xcell15_qb2 xdut.xcol0.xcell15_qp xdut.xcol0.xcell15_qpb xdut.xcol0.xcell15_qn xdut.xcol0.xcell15_qnb cell_start bit=1
+xstart1 xdut.xcol0.xcell1_q xdut.xcol0.xcell1_qb xdut.xcol0.xcell1_q2 xdut.xcol0.xcell1_qb2 xdut.xcol0.xcell1_qp xdut.xcol0.xcell1_qpb xdut.xcol0.xcell1_qn xdut.xcol0.xcell1_qnb cell_start bit=1
+xstart2 xdut.xcol0.xcell2_q xdut.xcol0.xcell2_qb xdut.xcol0.xcell2_q2 xdut.xcol0.xcell2_qb2 xdut.xcol0.xcell2_qp xdut.xcol0.xcell2_qpb xdut.xcol0.xcell2_qn xdut.xcol0.xcell2_qnb cell_start bit=0
+xstart3 xdut.xcol0.xcell3_q xdut.xcol0.xcell3_qb xdut.xcol0.xcell3_q2 xdut.xcol0.xcell3_qb2 xdut.xcol0.xcell3_qp xdut.xcol0.xcell3_qpb xdut.xcol0.xcell3_qn xdut.xcol0.xcell3_qnb cell_start bit=1
+xstart4 xdut.xcol0.xcell4_q xdut.xcol0.xcell4_qb xdut.xcol0.xcell4_q2 xdut.xcol0.xcell4_qb2 xdut.xcol0.xcell4_qp xdut.xcol0.xcell4_qpb xdut.xcol0.xcell4_qn xdut.xcol0.xcell4_qnb cell_start bit=0
+xstart5 xdut.xcol0.xcell5_q xdut.xcol0.xcell5_qb xdut.xcol0.xcell5_q2 xdut.xcol0.xcell5_qb2 xdut.xcol0.xcell5_qp xdut.xcol0.xcell5_qpb xdut.xcol0.xcell5_qn xdut.xcol0.xcell5_qnb cell_start bit=1
+xstart6 xdut.xcol0.xcell6_q xdut.xcol0.xcell6_qb xdut.xcol0.xcell6_q2 xdut.xcol0.xcell6_qb2 xdut.xcol0.xcell6_qp xdut.xcol0.xcell6_qpb xdut.xcol0.xcell6_qn xdut.xcol0.xcell6_qnb cell_start bit=0
+xstart7 xdut.xcol0.xcell7_q xdut.xcol0.xcell7_qb xdut.xcol0.xcell7_q2 xdut.xcol0.xcell7_qb2 xdut.xcol0.xcell7_qp xdut.xcol0.xcell7_qpb xdut.xcol0.xcell7_qn xdut.xcol0.xcell7_qnb cell_start bit=1
+xstart8 xdut.xcol0.xcell8_q xdut.xcol0.xcell8_qb xdut.xcol0.xcell8_q2 xdut.xcol0.xcell8_qb2 xdut.xcol0.xcell8_qp xdut.xcol0.xcell8_qpb xdut.xcol0.xcell8_qn xdut.xcol0.xcell8_qnb cell_start bit=0
+xstart9 xdut.xcol0.xcell9_q xdut.xcol0.xcell9_qb xdut.xcol0.xcell9_q2 xdut.xcol0.xcell9_qb2 xdut.xcol0.xcell9_qp xdut.xcol0.xcell9_qpb xdut.xcol0.xcell9_qn xdut.xcol0.xcell9_qnb cell_start bit=1
+xstart10 xdut.xcol0.xcell10_q xdut.xcol0.xcell10_qb xdut.xcol0.xcell10_q2 xdut.xcol0.xcell10_qb2 xdut.xcol0.xcell10_qp xdut.xcol0.xcell10_qpb xdut.xcol0.xcell10_qn xdut.xcol0.xcell10_qnb cell_start bit=0
+xstart11 xdut.xcol0.xcell11_q xdut.xcol0.xcell11_qb xdut.xcol0.xcell11_q2 xdut.xcol0.xcell11_qb2 xdut.xcol0.xcell11_qp xdut.xcol0.xcell11_qpb xdut.xcol0.xcell11_qn xdut.xcol0.xcell11_qnb cell_start bit=1
+xstart12 xdut.xcol0.xcell12_q xdut.xcol0.xcell12_qb xdut.xcol0.xcell12_q2 xdut.xcol0.xcell12_qb2 xdut.xcol0.xcell12_qp xdut.xcol0.xcell12_qpb xdut.xcol0.xcell12_qn xdut.xcol0.xcell12_qnb cell_start bit=0
+xstart13 xdut.xcol0.xcell13_q xdut.xcol0.xcell13_qb xdut.xcol0.xcell13_q2 xdut.xcol0.xcell13_qb2 xdut.xcol0.xcell13_qp xdut.xcol0.xcell13_qpb xdut.xcol0.xcell13_qn xdut.xcol0.xcell13_qnb cell_start bit=1
+xstart14 xdut.xcol0.xcell14_q xdut.xcol0.xcell14_qb xdut.xcol0.xcell14_q2 xdut.xcol0.xcell14_qb2 xdut.xcol0.xcell14_qp xdut.xcol0.xcell14_qpb xdut.xcol0.xcell14_qn xdut.xcol0.xcell14_qnb cell_start bit=0
 
 * Device bypass skips the model evaluation of transistors whose terminals have not moved. It
 * took 45% off the transient and moved write_ratio by 0.4% on a sample at ss, 1.4 V.
 .option klu bypass=1
-.csparam t_stop = {4*T + 9n}
-.csparam supply = {vdd}
 
-.control
-set num_threads=1
-save v(CLK) v(xdut.CK0) v(xdut.CK15) v(xdut.SAE) v(xdut.BL0) v(xdut.BLB0) v(xdut.xcol0.xcell0.Q) v(xdut.xcol0.xcell0.QB) v(xdut.xcol0.xcell15.Q) v(xdut.xcol0.xcell15.QB)
-tran 100p $&t_stop 0 5n
-rusage all
-set wr_singlescale
-set wr_vecnames
-wrdata mismatch.dat v(CLK) v(xdut.CK0) v(xdut.CK15) v(xdut.SAE) v(xdut.BL0) v(xdut.BLB0) v(xdut.xcol0.xcell0.Q) v(xdut.xcol0.xcell0.QB) v(xdut.xcol0.xcell15.Q) v(xdut.xcol0.xcell15.QB)
-
-* Offset probe, in a deck of its own that takes this run's header (models, seed, temperature and
-* supply) from run.sp, the name that signoff gives the deck. With 20 ps steps the search settles:
-* on one draw, 5 ns steps had left the offsets 4 to 16 mV off.
-shell tclsh $ROOT/benches/mismatch_probe_deck.tcl run.sp probe.sp $ROOT/benches/mismatch_probe.sp
-source probe.sp
-set probe_check_one_at = $&probe_check_one_at
-set probe_check_zero_at = $&probe_check_zero_at
-set probe_done = $&probe_done
-set probe_range = $&probe_range
-save v(probe_decision) v(probe_one) v(probe_zero)
-tran 10p $&probe_stop 0 20p
-rusage all
-
-* Probe results. A failed measure keeps the old value, so each starts from a value that the
-* post rejects.
-let check_one = 9
-let check_zero = 9
-let offset_one = 9
-let offset_zero = 9
-meas tran check_one find v(probe_decision) at=$probe_check_one_at
-meas tran check_zero find v(probe_decision) at=$probe_check_zero_at
-meas tran offset_one find v(probe_one) at=$probe_done
-meas tran offset_zero find v(probe_zero) at=$probe_done
-echo "sense_amp_probe" > offset.dat
-echo "search_range $probe_range" >> offset.dat
-echo "check_one $&check_one" >> offset.dat
-echo "check_zero $&check_zero" >> offset.dat
-echo "offset_one $&offset_one" >> offset.dat
-echo "offset_zero $&offset_zero" >> offset.dat
-.endc
+* end of the pattern, once the last read has precharged its bitlines
+.param pattern_end = {4*T + 14n}

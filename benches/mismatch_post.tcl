@@ -39,18 +39,18 @@ proc difference {a b} {
     return $result
 }
 
-# Offsets of the probe amplifier, from the deck's offset file: a header line, then one name and
-# value a line. offset_one is the split BL - BLB above which it reads a one with BL at VDD, and
-# offset_zero the split BLB - BL above which it reads a zero with BLB at VDD, in V. check_one
-# and check_zero are its decisions (+1 one, -1 zero) on splits of 300 mV each way, which show
-# that it was running. A split at the end of the search range means the search ran out.
+# Offsets of column 0's own amplifier, from the deck's offset file: a header line, then one name
+# and value a line. offset_one is the split BL - BLB above which it reads a one with BL at VDD,
+# and offset_zero the split BLB - BL above which it reads a zero with BLB at VDD, in V, each
+# decided within the SAE pulse. An amplifier that never decides, or decides one way only, ends
+# a search at the end of its range.
 proc offsets {path} {
     if {![file readable $path]} { fail "no offset file $path" }
     set handle [open $path r]
     set lines [split [string trim [read $handle]] "\n"]
     close $handle
-    if {[lindex $lines 0] ne "sense_amp_probe"} { fail "offset file $path has no sense_amp_probe header" }
-    set names {search_range check_one check_zero offset_one offset_zero}
+    if {[lindex $lines 0] ne "sense_amp_offset"} { fail "offset file $path has no sense_amp_offset header" }
+    set names {search_range offset_one offset_zero}
     set values {}
     foreach line [lrange $lines 1 end] {
         if {![regexp {^(\S+)\s+(\S+)$} [string trim $line] -> name value]} { fail "unreadable line '$line' in $path" }
@@ -63,13 +63,8 @@ proc offsets {path} {
     }
     set range [dict get $values search_range]
     if {$range <= 0 || $range > 1} { fail "bad search range $range in $path" }
-    set check_one [dict get $values check_one]
-    set check_zero [dict get $values check_zero]
-    if {$check_one < 0.9 || $check_one > 1.1 || $check_zero > -0.9 || $check_zero < -1.1} {
-        fail "the probe did not decide both ways on 300 mV splits ($check_one, $check_zero)"
-    }
     foreach name {offset_one offset_zero} {
-        if {abs([dict get $values $name]) >= $range - 0.002} { fail "$name [dict get $values $name] is at the end of the search range" }
+        if {abs([dict get $values $name]) >= $range - 0.004} { fail "$name [dict get $values $name] is at the end of the search range" }
     }
     return [list [dict get $values offset_one] [dict get $values offset_zero]]
 }
@@ -98,7 +93,7 @@ proc windows {waves vdd} {
     return $result
 }
 
-# worst read margin: split at SAE past the probe's offset for the value read
+# worst read margin: split at SAE past the amplifier's offset for the value read
 proc margin {waves vdd offset_one offset_zero} {
     set times [column $waves time]
     set sae [column $waves xdut.sae]
@@ -126,7 +121,7 @@ proc write_ratio {waves vdd} {
     foreach {k op word bit edge next} [windows $waves $vdd] {
         if {$op ne "W"} continue
         set wordline [column $waves xdut.ck$word]
-        set state [difference [column $waves xdut.xcol0.xcell$word.q] [column $waves xdut.xcol0.xcell$word.qb]]
+        set state [difference [column $waves xdut.xcol0.xcell${word}_q] [column $waves xdut.xcol0.xcell${word}_qb]]
         set rise [lindex [crossings $times $wordline $half rise $edge $next] 0]
         if {$rise eq ""} { fail "no CK$word in the write of cycle $k" }
         set fall [lindex [crossings $times $wordline $half fall $rise $next] 0]
@@ -168,7 +163,7 @@ if {[info script] eq $argv0} {
     set ratio [write_ratio $waves $vdd]
     lassign [offsets $offsets] offset_one offset_zero
     set margin [margin $waves $vdd $offset_one $offset_zero]
-    puts stderr [format "mismatch_post: probe offsets %.2f mV for a one, %.2f mV for a zero" [expr {$offset_one * 1e3}] [expr {$offset_zero * 1e3}]]
+    puts stderr [format "mismatch_post: amplifier offsets %.2f mV for a one, %.2f mV for a zero" [expr {$offset_one * 1e3}] [expr {$offset_zero * 1e3}]]
     puts [format "write_ratio = %.4f" $ratio]
     puts [format "margin_mv = %.2f" [expr {$margin * 1e3}]]
 }

@@ -41,7 +41,7 @@ proc run_post {path {offsets ""} {vdd 1.4}} {
 # Synthetic run, 1.4 V, period 100 ns, edges at (k+1)*100 ns. Every signal is piecewise linear
 # with 0.1 ns edges. Each access raises its CK 2 ns after the edge for pulse ns. Column 0 BL
 # and BLB fall by the given split before SAE, which rises 10 ns after the edge on reads. Each
-# write flips its cell flip ns after CK rises. Beside it, FILE.offset holds the probe's result
+# write flips its cell flip ns after CK rises. Beside it, FILE.offset holds the amplifier's offsets
 # as the deck writes it.
 namespace eval synth {
     variable vdd 1.4
@@ -70,13 +70,13 @@ proc synth::at {points t} {
     return [lindex $points end 1]
 }
 
-# probe file with the given offsets in mV; extra lines replace or add entries as written
+# offset file with the given offsets in mV; extra lines replace or add entries as written
 proc synth::search {path one zero {lines {}}} {
-    set entries [dict create search_range 0.256 check_one 1.0 check_zero -0.99 \
+    set entries [dict create search_range 0.256 \
         offset_one [expr {$one * 1e-3}] offset_zero [expr {$zero * 1e-3}]]
     set entries [dict merge $entries $lines]
     set handle [open $path w]
-    puts $handle "sense_amp_probe"
+    puts $handle "sense_amp_offset"
     dict for {name value} $entries { puts $handle "$name $value" }
     close $handle
 }
@@ -139,7 +139,7 @@ proc synth::write {path args} {
     }
     for {set t 0.0} {$t <= $end} {set t [expr {$t + 1e-9}]} { lappend times $t }
     set times [lsort -real -unique $times]
-    set names {time v(clk) v(xdut.ck0) v(xdut.ck15) v(xdut.sae) v(xdut.bl0) v(xdut.blb0) v(xdut.xcol0.xcell0.q) v(xdut.xcol0.xcell0.qb) v(xdut.xcol0.xcell15.q) v(xdut.xcol0.xcell15.qb)}
+    set names {time v(clk) v(xdut.ck0) v(xdut.ck15) v(xdut.sae) v(xdut.bl0) v(xdut.blb0) v(xdut.xcol0.xcell0_q) v(xdut.xcol0.xcell0_qb) v(xdut.xcol0.xcell15_q) v(xdut.xcol0.xcell15_qb)}
     set drop [lsearch -exact $names [dict get $options drop]]
     set handle [open $path w]
     puts $handle [join [lreplace $names $drop $drop] " "]
@@ -222,22 +222,30 @@ foreach {name one zero expected} {
     check $name [near [figure $figures margin_mv] $expected 0.01] "$figures $output"
 }
 
-# probe files that must fail, each without a margin
-set path [file join $scratch probe.dat]
+# offsets just inside the search range still count
+set path [file join $scratch inside.dat]
+synth::write $path offset 249 offset_zero 249
+lassign [run_post $path] code figures output
+check "offsets 5 mV inside the range" [expr {$code == 0 && [near [figure $figures margin_mv] 351 0.01]}] "$figures $output"
+
+# offset files that must fail, each without a margin
+set path [file join $scratch offsets.dat]
 synth::write $path
 set offsets [file rootname $path].offset
 foreach {name text} {
-    "offset at the end of the search range" "sense_amp_probe\nsearch_range 0.256\ncheck_one 1\ncheck_zero -1\noffset_one 0.255\noffset_zero -0.01"
-    "offset left at the deck's starting value" "sense_amp_probe\nsearch_range 0.256\ncheck_one 1\ncheck_zero -1\noffset_one 9\noffset_zero -0.01"
-    "check left at the deck's starting value" "sense_amp_probe\nsearch_range 0.256\ncheck_one 9\ncheck_zero -1\noffset_one 0.01\noffset_zero -0.01"
-    "probe that never decided" "sense_amp_probe\nsearch_range 0.256\ncheck_one 0.0001\ncheck_zero -0.0001\noffset_one 0\noffset_zero 0"
-    "probe that always reads one" "sense_amp_probe\nsearch_range 0.256\ncheck_one 1\ncheck_zero 1\noffset_one 0.01\noffset_zero -0.01"
-    "garbled offset" "sense_amp_probe\nsearch_range 0.256\ncheck_one 1\ncheck_zero -1\noffset_one 0.00x4\noffset_zero -0.01"
-    "missing offset for a zero" "sense_amp_probe\nsearch_range 0.256\ncheck_one 1\ncheck_zero -1\noffset_one 0.01"
-    "repeated offset" "sense_amp_probe\nsearch_range 0.256\ncheck_one 1\ncheck_zero -1\noffset_one 0.01\noffset_one 0.01\noffset_zero -0.01"
-    "offset without a value" "sense_amp_probe\nsearch_range 0.256\ncheck_one 1\ncheck_zero -1\noffset_one\noffset_zero -0.01"
-    "unknown entry" "sense_amp_probe\nsearch_range 0.256\ncheck_one 1\ncheck_zero -1\noffset_one 0.01\noffset_zero -0.01\noffset 0.01"
+    "offset for a one at the end of the search range" "sense_amp_offset\nsearch_range 0.256\noffset_one -0.254\noffset_zero 0.01"
+    "offset for a zero at the end of the search range" "sense_amp_offset\nsearch_range 0.256\noffset_one 0.01\noffset_zero 0.254"
+    "offset left at the deck's starting value" "sense_amp_offset\nsearch_range 0.256\noffset_one 9\noffset_zero -0.01"
+    "amplifier that never decided" "sense_amp_offset\nsearch_range 0.256\noffset_one 0.254\noffset_zero 0.254"
+    "amplifier that always reads one" "sense_amp_offset\nsearch_range 0.256\noffset_one -0.254\noffset_zero 0.254"
+    "garbled offset" "sense_amp_offset\nsearch_range 0.256\noffset_one 0.00x4\noffset_zero -0.01"
+    "missing offset for a zero" "sense_amp_offset\nsearch_range 0.256\noffset_one 0.01"
+    "repeated offset" "sense_amp_offset\nsearch_range 0.256\noffset_one 0.01\noffset_one 0.01\noffset_zero -0.01"
+    "offset without a value" "sense_amp_offset\nsearch_range 0.256\noffset_one\noffset_zero -0.01"
+    "unknown entry" "sense_amp_offset\nsearch_range 0.256\noffset_one 0.01\noffset_zero -0.01\noffset 0.01"
+    "search range of zero" "sense_amp_offset\nsearch_range 0\noffset_one 0.01\noffset_zero -0.01"
     "old threshold-difference file" "pair_threshold_difference\n0.0012"
+    "old probe file" "sense_amp_probe\nsearch_range 0.256\ncheck_one 1\ncheck_zero -1\noffset_one 0.01\noffset_zero -0.01"
     "empty offset file" ""
 } {
     set handle [open $offsets w]
@@ -247,15 +255,31 @@ foreach {name text} {
     check "$name fails" [expr {$code != 0 && [figure $figures margin_mv] eq ""}] "$code $figures $output"
 }
 
-# inputs that must fail
-set cases [file join $here cases]
-foreach {name path} [list \
-    "missing file" [file join $scratch none.dat] \
-    "garbled value" [file join $cases mismatch_garbled.dat] \
-    "short row" [file join $cases mismatch_short_row.dat] \
+# inputs that must fail: a missing file, a value that is not a number, a row cut short
+proc read_lines {path} {
+    set handle [open $path r]
+    set lines [split [string trimright [read $handle] "\n"] "\n"]
+    close $handle
+    return $lines
+}
+proc write_lines {path lines} {
+    set handle [open $path w]
+    puts $handle [join $lines "\n"]
+    close $handle
+}
+set lines [read_lines $base]
+set garbled [file join $scratch garbled.dat]
+write_lines $garbled [lreplace $lines 40 40 [lreplace [lindex $lines 40] 1 1 0.7x]]
+set short [file join $scratch short.dat]
+write_lines $short [lreplace $lines 40 40 [lrange [lindex $lines 40] 0 end-1]]
+foreach {name path cause} [list \
+    "missing file" [file join $scratch none.dat] "*no waveform file*" \
+    "garbled value" $garbled "*unparsed value*" \
+    "short row" $short "*does not have the 11 fields*" \
 ] {
-    lassign [run_post $path $base.offset] code figures output
+    lassign [run_post $path [file rootname $base].offset] code figures output
     check "$name fails" [expr {$code != 0}] $output
+    check "$name names its cause" [string match $cause $output] $output
 }
 lassign [run_post $base [file join $scratch none.offset]] code figures output
 check "missing offset file fails" [expr {$code != 0}] $output
@@ -265,41 +289,6 @@ lassign [run_post $path] code figures output
 check "missing SAE column fails" [expr {$code != 0}] $output
 lassign [run_post $base "" nonsense] code figures output
 check "bad supply fails" [expr {$code != 0}] $output
-
-# probe deck from a run deck's header
-set writer [file join [file dirname $here] benches mismatch_probe_deck.tcl]
-set circuit [file join [file dirname $here] benches mismatch_probe.sp]
-proc write_file {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-proc read_file {path} {
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-set run_deck [file join $scratch run.sp]
-set probe_deck [file join $scratch probe.sp]
-write_file $run_deck "* run at ss\n.include /kit/corners/ss/specialized_cells.spice\n.option seed=7 \n.temp -40\n.param vdd=1.4\n.include cells.spice\n.param T = 30n\nxdut a b slice\n.end\n"
-set code [catch {exec tclsh $writer $run_deck $probe_deck $circuit 2>@1} output]
-check "probe deck written" [expr {$code == 0 && [file exists $probe_deck]}] $output
-if {[file exists $probe_deck]} {
-    set lines [split [string trim [read_file $probe_deck]] "\n"]
-    check "probe deck keeps the title" [expr {[lindex $lines 0] eq "* run at ss"}] $lines
-    check "probe deck keeps the seed and the cells" [expr {[lsearch $lines ".option seed=7 "] > 0 && [lsearch $lines ".include cells.spice"] > 0}] $lines
-    check "probe deck leaves out the slice" [expr {[lsearch -glob $lines "xdut*"] < 0 && [lsearch -glob $lines ".param T*"] < 0}] $lines
-    check "probe deck ends with the probe circuit" [expr {[lrange $lines end-1 end] eq [list ".include $circuit" ".end"]}] $lines
-}
-write_file $run_deck "* run at ss\n.option seed=7\n.param vdd=1.4\nxdut a b slice\n.end\n"
-set code [catch {exec tclsh $writer $run_deck $probe_deck $circuit 2>@1} output]
-check "run deck without cells fails and leaves no probe deck" [expr {$code != 0 && ![file exists $probe_deck]}] $output
-write_file $run_deck "* run at ss\n.param vdd=1.4\n.include cells.spice\n.end\n"
-set code [catch {exec tclsh $writer $run_deck $probe_deck $circuit 2>@1} output]
-check "run deck without a seed fails" [expr {$code != 0 && ![file exists $probe_deck]}] $output
-set code [catch {exec tclsh $writer [file join $scratch absent.sp] $probe_deck $circuit 2>@1} output]
-check "missing run deck fails" [expr {$code != 0}] $output
 
 file delete -force $scratch
 puts "$passed passed, $failed failed"
