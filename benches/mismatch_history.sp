@@ -4,15 +4,15 @@ batstore slice, low-voltage mode: column 0's own sense amplifier offset after a 
 
 * last decision before every searched one (1 a one, -1 a zero) and the SAE low time between them
 .param history_preset = 1
-.param history_idle = 1.5n
+.param history_idle = 3n
 
 .include $ROOT/benches/mismatch_body.sp
 
 * Each slot holds a preset decision on a 300 mV split of the chosen value, then history_idle of
 * SAE low, then one step of a successive-approximation search as in mismatch_offset.sp: seven
 * slots for a one (BLB lowered), then seven for a zero (BL lowered). Seven steps cover 254 mV,
-* so a figure within 4 mV of that is the end of the range, not an offset. The sources reach BL0, BLB0
-* and SAE through 10 S conductances that are exactly 0 during the pattern.
+* so a figure within 4 mV of that is the end of the range, not an offset. The sources reach
+* BL0, BLB0 and SAE through 10 S conductances that are exactly 0 during the pattern.
 .param history_start = {pattern_end}
 .param history_slot = {8.2n + history_idle}
 .param drive = 10
