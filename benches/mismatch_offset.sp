@@ -1,4 +1,4 @@
-* Offset search on column 0's own sense amplifier, after the pattern (tail of mismatch_body.sp)
+* Offset search on column 0's own sense amplifier after the pattern, and the benches' control section
 
 * The search drives the amplifier's inputs (BL0 and BLB0) and SAE through 10 S conductances from
 * ideal sources. Each conductance is scaled by a gate that is exactly 0 until offset_start, so
