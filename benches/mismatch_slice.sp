@@ -94,23 +94,24 @@ CROWB0 CKB0 VSS 10f
 CROW15 CK15 VSS 64f
 CROWB15 CKB15 VSS 10f
 CPERI_PRE PRE_N VSS 37f
-CPERI_WEP WEP VSS 70f
+CPERI_WEP WEP VSS 149f $ 70 fF for 60 um of enable gates, scaled to 128 um
 CPERI_SAE SAE VSS 57f
 CPERI_RST RSTB VSS 36f
-CDIN1 DIN1 VSS 2.8f
-CDIN2 DIN2 VSS 2.8f
-CDIN3 DIN3 VSS 2.8f
-CDIN4 DIN4 VSS 2.8f
-CDIN5 DIN5 VSS 2.8f
-CDIN6 DIN6 VSS 2.8f
-CDIN7 DIN7 VSS 2.8f
-CDIN8 DIN8 VSS 2.8f
-CDIN9 DIN9 VSS 2.8f
-CDIN10 DIN10 VSS 2.8f
-CDIN11 DIN11 VSS 2.8f
-CDIN12 DIN12 VSS 2.8f
-CDIN13 DIN13 VSS 2.8f
-CDIN14 DIN14 VSS 2.8f
-CDIN15 DIN15 VSS 2.8f
+* data inputs: 2.8 fF for 2.42 um of gate, scaled to the four gates of 9.4 um
+CDIN1 DIN1 VSS 10.9f
+CDIN2 DIN2 VSS 10.9f
+CDIN3 DIN3 VSS 10.9f
+CDIN4 DIN4 VSS 10.9f
+CDIN5 DIN5 VSS 10.9f
+CDIN6 DIN6 VSS 10.9f
+CDIN7 DIN7 VSS 10.9f
+CDIN8 DIN8 VSS 10.9f
+CDIN9 DIN9 VSS 10.9f
+CDIN10 DIN10 VSS 10.9f
+CDIN11 DIN11 VSS 10.9f
+CDIN12 DIN12 VSS 10.9f
+CDIN13 DIN13 VSS 10.9f
+CDIN14 DIN14 VSS 10.9f
+CDIN15 DIN15 VSS 10.9f
 
 .ends mismatch_slice

@@ -12,7 +12,7 @@ xdecoder ADDR0 ADDR1 ADDR2 ADDR3 WLEN CK0 CK1 CK2 CK3 CK4 CK5 CK6 CK7 CK8 CK9 CK
 * column 0 in full
 xcol0 BL0 BLB0 CK0 CK1 CK2 CK3 CK4 CK5 CK6 CK7 CK8 CK9 CK10 CK11 CK12 CK13 CK14 CK15 CKB0 CKB1 CKB2 CKB3 CKB4 CKB5 CKB6 CKB7 CKB8 CKB9 CKB10 CKB11 CKB12 CKB13 CKB14 CKB15 PRE_N WEP DIN0 SAE RSTB Q0 VDD VSS column
 
-xdataloads DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15 VSS slice_data_loads
+xdataloads DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15 VDD VSS slice_data_loads
 
 * columns 1 to 15 on the column controls and on every row
 xperiphery PRE_N WEP SAE RSTB VDD VSS slice_periphery

@@ -11,9 +11,10 @@ XNPULL2 PATH2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.14 as=0.27 p
 .subckt timing GCLK WE MODE RST_N WLEN PRE_N SAE WEP VDD VSS
 
 * Width of the MOS capacitor that a write adds to RBL. It sets the write pulse, which must cover
-* the WEP wait and the flip of a mismatched cell within 70%, and is tuned at ss, -40 C, 1.62 V
-* in fast mode, where that is tightest.
-.param write_cap_w=40.0
+* the WEP wait and the flip of a mismatched cell within 70%, and is tuned at sf, -40 C, 1.62 V
+* in fast mode on the drawn bitline, where that is tightest. Every write swings it by about
+* 1.1 V, so it costs supply current in proportion.
+.param write_cap_w=50.0
 * low-voltage mode capacitor width, for a pulse about 2.5 times the fast one
 .param lv_cap_w=42.0
 
@@ -90,15 +91,16 @@ CRWLBWIRE RWLB VSS 44.4f $ 16 tiles of CKB, drawn column's extraction
 * before its sections are precharged leaves a set device fighting a section latch after the write.
 * Each copy starts from the rail and is detected at mid-supply, because the cell's own hold levels
 * sit within a threshold of the detectors' trip points at 1.4 V. The wider set devices and lighter
-* loads bring the wait to about three times what the cell needs (0.6 ns against 0.2 ns at tt).
-XNSECSET SECNM VDD RWLB VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.60 ad=0.1176 as=0 pd=1.12 ps=0 $ n-section set stack, twice as wide
-XNSECSETB SECN VDD SECNM VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.60 ad=0.2268 as=0.1176 pd=2.22 ps=1.12 $ second device of the stack
+* loads bring the wait to about twice what the cell needs. At three times, the wait took two
+* thirds of the flip time of a fast-mode write at ss, 1.62 V on the drawn bitline.
+XNSECSET SECNM VDD RWLB VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.60 ad=0.1764 as=0 pd=1.54 ps=0 $ n-section set stack, three times as wide
+XNSECSETB SECN VDD SECNM VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.60 ad=0.3402 as=0.1764 pd=3.06 ps=1.54 $ second device of the stack
 XNSECSR VSS SECN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0 as=0 pd=0 ps=0 $ a quarter of a state-redundant gate
 XNSECLATCH VSS SECN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.60 ad=0 as=0 pd=0 ps=0 $ section latch gate
 XNSECDRAIN SECN VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.60 ad=0.1134 as=0 pd=1.38 ps=0 $ section latch drain
 XPSECIDLE SECN RWL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-XPSECSET SECPM VSS RWL VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.40 ad=0.2352 as=0 pd=1.96 ps=0 $ p-section set stack, four times as wide
-XPSECSETB SECP VSS SECPM VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.40 ad=0.4536 as=0.2352 pd=4.02 ps=1.96 $ second device of the stack
+XPSECSET SECPM VSS RWL VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.40 ad=0.3528 as=0 pd=2.8 ps=0 $ p-section set stack, six times as wide
+XPSECSETB SECP VSS SECPM VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.40 ad=0.6804 as=0.3528 pd=5.58 ps=2.8 $ second device of the stack
 XPSECSR VDD SECP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0 as=0 pd=0 ps=0 $ a quarter of a state-redundant gate
 XPSECLATCH VDD SECP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.40 ad=0 as=0 pd=0 ps=0 $ section latch gate
 XPSECDRAIN SECP VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.40 ad=0.1134 as=0 pd=1.38 ps=0 $ section latch drain
@@ -213,8 +215,8 @@ XNWEP7 WEPM2 SECP_HIGH WEPM3 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.21 as
 XNWEP2 WEPM3 WE VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.21 as=0.405 pd=3.28 ps=3.54
 XPWEP3 WEP2 WEP1_N VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
 XNWEP3 WEP2 WEP1_N VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54
-XPWEP4 WEP3_N WEP2 VDD VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.62 as=1.62 pd=12.54 ps=12.54
-XNWEP4 WEP3_N WEP2 VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
-XPWEP5 WEP WEP3_N VDD VDD sky130_fd_pr__pfet_01v8 w=16.0 l=0.15 ad=4.32 as=4.32 pd=32.54 ps=32.54 $ 16 write drivers
-XNWEP5 WEP WEP3_N VSS VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.15 ad=2.16 as=2.16 pd=16.54 ps=16.54
+XPWEP4 WEP3_N WEP2 VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.15 ad=2.7 as=2.7 pd=20.54 ps=20.54 $ drives the doubled last stage
+XNWEP4 WEP3_N WEP2 VSS VSS sky130_fd_pr__nfet_01v8 w=5.0 l=0.15 ad=1.35 as=1.35 pd=10.54 ps=10.54 $ drives the doubled last stage
+XPWEP5 WEP WEP3_N VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=0.15 ad=8.64 as=8.64 pd=64.54 ps=64.54 $ 16 write drivers of 8.5 um of gate each and the drawn wire
+XNWEP5 WEP WEP3_N VSS VSS sky130_fd_pr__nfet_01v8 w=16.0 l=0.15 ad=4.32 as=4.32 pd=32.54 ps=32.54 $ 16 write drivers of 8.5 um of gate each and the drawn wire
 .ends timing
