@@ -128,13 +128,13 @@ CRBLWIRE RBL VSS 86f $ mean of the drawn column's extracted BL and BLB wiring
 * when MODE rises at the start of an access.
 XNLVSWITCH RBL MODE RBL_LV VSS sky130_fd_pr__nfet_01v8 w=12.0 l=0.15 ad=3.24 as=3.24 pd=24.54 ps=24.54 $ RC well under the pulse at 1.4 V
 XPLVSWITCH RBL MODE_N RBL_LV VDD sky130_fd_pr__pfet_01v8 w=12.0 l=0.15 ad=3.24 as=3.24 pd=24.54 ps=24.54
-XPLVHOLD RBL_LV MODE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+XPLVHOLD RBL_LV MODE VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54 $ charges 1.5 pF within a few ns after power-up
 XNLVCAP VSS RBL_LV VSS VSS sky130_fd_pr__nfet_01v8 w={lv_cap_w} l=4.0 ad={lv_cap_w*0.27} as={lv_cap_w*0.27} pd={2*lv_cap_w+0.54} ps={2*lv_cap_w+0.54}
 
 * write capacitance
 XNWRSWITCH RBL WE RBL_WR VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.15 ad=2.16 as=2.16 pd=16.54 ps=16.54 $ RC well under the pulse at 1.4 V
 XPWRSWITCH RBL WE_N RBL_WR VDD sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.16 as=2.16 pd=16.54 ps=16.54
-XPWRHOLD RBL_WR WE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
+XPWRHOLD RBL_WR WE VDD VDD sky130_fd_pr__pfet_01v8 w=4.0 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54 $ charges 1.8 pF within a few ns after power-up
 XNWRCAP VSS RBL_WR VSS VSS sky130_fd_pr__nfet_01v8 w={write_cap_w} l=4.0 ad={write_cap_w*0.27} as={write_cap_w*0.27} pd={2*write_cap_w+0.54} ps={2*write_cap_w+0.54}
 
 * RBL detector
