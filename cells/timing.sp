@@ -90,9 +90,10 @@ CRWLBWIRE RWLB VSS 44.4f $ 16 tiles of CKB, drawn column's extraction
 * WEP waits until a copy of each section node has reached its access level. A cell that flips
 * before its sections are precharged leaves a set device fighting a section latch after the write.
 * Each copy starts from the rail and is detected at mid-supply, because the cell's own hold levels
-* sit within a threshold of the detectors' trip points at 1.4 V. The wider set devices and lighter
-* loads bring the wait to about twice what the cell needs. At three times, the wait took two
-* thirds of the flip time of a fast-mode write at ss, 1.62 V on the drawn bitline.
+* sit within a threshold of the detectors' trip points at 1.4 V. The copies' set stacks were
+* widened by half when the wait took two thirds of a fast-mode write's flip time on the drawn
+* bitline. At tt the n-section copy now crosses mid-supply about 0.2 ns before the cell's own
+* node, and WEP rises about 0.5 ns later, when that node has gone 80% of its way.
 XNSECSET SECNM VDD RWLB VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.60 ad=0.1764 as=0 pd=1.54 ps=0 $ n-section set stack, three times as wide
 XNSECSETB SECN VDD SECNM VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.60 ad=0.3402 as=0.1764 pd=3.06 ps=1.54 $ second device of the stack
 XNSECSR VSS SECN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0 as=0 pd=0 ps=0 $ a quarter of a state-redundant gate
