@@ -65,10 +65,17 @@ XNRDG1 READ_GO DONE RDGM VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.1
 XNRDG2 RDGM WE_N VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.14 as=0.27 pd=2.28 ps=2.54
 
 * WLEN driver
+* One more inverter pair on READY keeps WLEN 150 ps behind the last predecoded line at ff, -40 C,
+* 1.98 V, where the address path and this delay are both at their fastest. It sits ahead of the
+* NAND because ACC alone ends the pulse, so the pulse keeps its width.
+XPRDY1 READY_N READY VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54 $ as the chain's second stage, address margin
+XNRDY1 READY_N READY VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54 $ as the chain's second stage, address margin
+XPRDY2 READY_DELAYED READY_N VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54 $ as the chain's second stage, address margin
+XNRDY2 READY_DELAYED READY_N VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54 $ as the chain's second stage, address margin
 XPWL1 WLEN1_N ACC VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XPWL2 WLEN1_N READY VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
+XPWL2 WLEN1_N READY_DELAYED VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 XPWL6 WLEN1_N READ_GO VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
-XNWL1 WLEN1_N READY WLM VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.21 pd=3.54 ps=3.28 $ three in series
+XNWL1 WLEN1_N READY_DELAYED WLM VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.21 pd=3.54 ps=3.28 $ three in series
 XNWL2 WLM ACC WLM2 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.21 as=0.21 pd=3.28 ps=3.28 $ three in series
 XNWL6 WLM2 READ_GO VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.21 as=0.405 pd=3.28 ps=3.54 $ three in series
 XPWL3 WLEN2 WLEN1_N VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.54 as=0.54 pd=4.54 ps=4.54
