@@ -97,18 +97,17 @@ CRWLBWIRE RWLB VSS 44.4f $ 16 tiles of CKB, drawn column's extraction
 * WEP waits until a copy of each section node has reached its access level. A cell that flips
 * before its sections are precharged leaves a set device fighting a section latch after the write.
 * Each copy starts from the rail and is detected at mid-supply, because the cell's own hold levels
-* sit within a threshold of the detectors' trip points at 1.4 V. The copies' set stacks were
-* widened by half when the wait took two thirds of a fast-mode write's flip time on the drawn
-* bitline. At tt the n-section copy now crosses mid-supply about 0.2 ns before the cell's own
-* node, and WEP rises about 0.5 ns later, when that node has gone 80% of its way.
-XNSECSET SECNM VDD RWLB VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.60 ad=0.1764 as=0 pd=1.54 ps=0 $ n-section set stack, three times as wide
-XNSECSETB SECN VDD SECNM VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.60 ad=0.3402 as=0.1764 pd=3.06 ps=1.54 $ second device of the stack
+* sit within a threshold of the detectors' trip points at 1.4 V. Set stacks half as wide again
+* brought WEP in while the written cell's p-section was still charging, and at -40 C its high
+* node then kept a split under 0.3 V until the next access.
+XNSECSET SECNM VDD RWLB VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.60 ad=0.1176 as=0 pd=1.12 ps=0 $ n-section set stack, twice as wide
+XNSECSETB SECN VDD SECNM VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.60 ad=0.2268 as=0.1176 pd=2.22 ps=1.12 $ second device of the stack
 XNSECSR VSS SECN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0 as=0 pd=0 ps=0 $ a quarter of a state-redundant gate
 XNSECLATCH VSS SECN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.60 ad=0 as=0 pd=0 ps=0 $ section latch gate
 XNSECDRAIN SECN VSS VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.60 ad=0.1134 as=0 pd=1.38 ps=0 $ section latch drain
 XPSECIDLE SECN RWL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-XPSECSET SECPM VSS RWL VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.40 ad=0.3528 as=0 pd=2.8 ps=0 $ p-section set stack, six times as wide
-XPSECSETB SECP VSS SECPM VDD sky130_fd_pr__pfet_01v8 w=2.52 l=0.40 ad=0.6804 as=0.3528 pd=5.58 ps=2.8 $ second device of the stack
+XPSECSET SECPM VSS RWL VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.40 ad=0.2352 as=0 pd=1.96 ps=0 $ p-section set stack, four times as wide
+XPSECSETB SECP VSS SECPM VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.40 ad=0.4536 as=0.2352 pd=4.02 ps=1.96 $ second device of the stack
 XPSECSR VDD SECP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 ad=0 as=0 pd=0 ps=0 $ a quarter of a state-redundant gate
 XPSECLATCH VDD SECP VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.40 ad=0 as=0 pd=0 ps=0 $ section latch gate
 XPSECDRAIN SECP VDD VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.40 ad=0.1134 as=0 pd=1.38 ps=0 $ section latch drain

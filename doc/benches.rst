@@ -74,20 +74,19 @@ samples (build/lead/mm_lump, schematic). The strike benches in CI cover the spec
 Q2, QB2, QPB and QN are struck by ``make seu_full`` outside CI, on the same slice with the
 pattern benches/seu_full_pattern.tcl (16 strikes in both stored states), and by the single-cell
 bench.
-mismatch_lv and mismatch_fast measure the sense amplifier's offset on a second amplifier with
-its own draw, which is fired sixteen times in a search for each read polarity. It includes the
-whole amplifier's mismatch but not column 0's own draw (doc/records.rst, Mismatch benches with a
-measured amplifier offset). The search runs after the pattern in a small deck of its own
-(probe.sp in the run folder), which the deck writes from its run's header and
-benches/mismatch_probe.sp, with 20 ps steps. The amplifier also stays in the slice's netlist,
-idle and ahead of the slice, because ngspice draws mismatch in netlist order, so both circuits
-give every device the draw that it had when the search ran inside the slice. Column 0 starts
-from held values through sources that conduct only during the operating point (doc/records.rst,
-Cheaper mismatch samples).
+mismatch_lv and mismatch_fast measure the offset of column 0's own sense amplifier in the same
+run, after the pattern (benches/mismatch_offset.sp). Ideal sources take over BL0, BLB0 and SAE
+through conductances that are exactly zero until then, and sixteen SAE pulses run two
+successive-approximation searches, one for each read polarity, from 256 mV down to 2 mV. A
+pulse that leaves the amplifier undecided counts as a wrong read, so each offset is the split
+that the amplifier needs to read that value within the pulse. Column 0 starts from held values
+through sources that conduct only during the operating point
+(doc/failures/mismatch_operating_point.rst).
 
 The drawn column has its own configuration, signoff/column.toml, of kind analog. ``make layout``
 draws it with Magic from layout/column.tcl into build/layout, and the configuration checks DRC,
 LVS and extraction of every tile and of the column, simulates column_read on the extracted
 column at tt, ss (-40 C, 1.62 V) and ff (125 C, 1.98 V), and plants one layout fault. The
 drawn column's schematic is cells/column.sp without its bitline wire estimate, written by
-``make layout``. The macro and the slices still use the schematic column.
+``make layout``. signoff/batstore.toml lists the drawn column too, so column 0 of the macro and
+of every slice is its extraction, and the other macro columns are the schematic column_load.

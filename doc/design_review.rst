@@ -83,7 +83,7 @@ First review
      - Strikes on schematic cells say nothing of the layout.
      - medium
      - All struck cells sit in column 0, the column that is drawn.
-     - seu benches on the extracted column (pending with the drawn column).
+     - seu_fast and seu_lv with column 0 extracted, at every corner (CI).
 
 Second review
 -------------
@@ -113,8 +113,8 @@ Second review
      - medium
      - The 1/0.7 rule applies to the fast write pulse too; a write lengthens the pulse with
        extra replica-bitline capacitance.
-     - three mismatch seeds of the write ratio at ss, -40 C, 1.62 V, worst 0.608, recorded in
-       doc/records.rst (exists); the 40-sample run and the slow-PMOS corner (pending).
+     - make write_fast_mismatch at ss and sf on 40 samples (recorded on the schematic before the
+       drawn column; write_fast_mismatch in signoff/pending).
    * - R3
      - A 0.7 pC strike on a set device's diffusion on CK of a hold row lifts that CK while
        another row is written, and could write the hold row.
@@ -178,7 +178,7 @@ Review of the first circuit
      - low
      - The macro benches keep the trapezoidal rule, whose access and current figures are the
        pessimistic ones; the strike figures were compared with Gear at one corner.
-     - doc/records.rst, "Trapezoidal rule against Gear" (recorded).
+     - doc/records.rst, "Earlier findings still in force" (recorded).
    * - 17
      - The CI pattern reads only words 0, 5 and 15, so thirteen decoder outputs are never read.
      - medium
@@ -221,22 +221,92 @@ Review of the first circuit
      - seu_lv at every corner (CI); doc/failures/seu_lv_klu.rst.
    * - 22
      - The drawn column's bitlines carry 83 to 89 fF of wiring against the 12 fF estimate that
-       the schematic and the replica bitline use; with column 0 extracted the access at tt grew
+       the schematic and the replica bitline used; with column 0 extracted the access at tt grew
        by 31%.
      - high
-     - Not fixed. The tile was redrawn from 216 to 144 um2; the replica's wire load must follow
-       the drawn bitline before the extracted column enters the macro benches.
-     - signoff/column.toml (CI); doc/records.rst, "Extracted column in the macro, a trial"
-       (recorded); column_extracted in signoff/pending.
+     - Column 0 of every bench is the drawn column's extraction, and the other columns, the
+       replica bitline and the row and column wires take their estimates from it. The access
+       grew in the drawn amplifier's buffers and output latch, not on the bitline, and those
+       were resized (doc/failures/drawn_read_path_slow.rst).
+     - macro_fast, macro_lv, the strike, mismatch and reset benches at every corner (CI);
+       doc/records.rst, "Where the access went on the drawn column".
    * - 23
      - The fast-mode write ratio misses 0.7 at sf, -40 C, 1.62 V on 19 of 40 samples (mean
        0.687), because the write pulse was tuned at ss.
      - high
-     - Not fixed: the write capacitance of the replica must be tuned at sf and the macro rerun.
-     - make write_fast_mismatch (recorded); doc/failures/write_fast_at_sf.rst;
-       write_fast_mismatch in signoff/pending.
+     - The worst write was the first after power-up, whose write capacitor was only partly
+       charged through a 0.42 um hold device (doc/failures/write_cap_after_power_up.rst). The
+       holds are 4 um, and the write driver, WEP driver, replica sections and write capacitor
+       were sized for the drawn bitline.
+     - make write_fast_mismatch (not rerun on 40 samples; three samples at sf read 0.527 to
+       0.553, doc/records.rst, "Write timing on the drawn bitline"); write_fast_mismatch in
+       signoff/pending.
    * - 24
      - The WLEN-to-address margin is 148 ps at ff, -40 C, 1.98 V against the design's 150 ps.
      - low
-     - Not fixed: one more inverter pair in the WLEN delay is proposed.
-     - benches/blocks/timing.sp at the crossings (recorded); doc/failures/address_margin_ff_cold.rst.
+     - One more inverter pair on READY, ahead of the WLEN NAND, so only WLEN's rising edge moves.
+     - benches/blocks/timing.sp at five crossings, 181.5 ps at ff, -40 C, 1.98 V
+       (doc/failures/address_margin_ff_cold.rst).
+   * - 25
+     - A 0.5 ns RST_N pulse inside a read or a write left Q at 1 at sf, -40 C, 1.62 V on the
+       extracted column. RSTB reaches the column with slow edges over its drawn wire, and the
+       output latch's 0.42 um pull-ups could not raise HOLD_N within the pulse.
+     - high
+     - The output latch's HOLD_N pull-ups are 1.26 um and its reset inverter 0.84 um, in the
+       schematic and the drawn tile.
+     - reset_fast at every corner (row reset_pulse, CI).
+   * - 26
+     - With every column drawn, the supply current at tt, 1.8 V, 50 MHz reads 0.627 mA against
+       0.6 mA, where the row's circuit (column 0 drawn, the others schematic with the drawn
+       bitline estimate) reads 0.567 mA. A write swings both bitlines of every column.
+     - medium
+     - Not fixed (doc/failures/supply_current_all_columns_drawn.rst).
+     - a scratch macro with all 16 columns extracted (recorded); idd_all_columns_drawn in
+       signoff/pending.
+
+Review of the drawn column
+--------------------------
+
+These are findings 16 to 20 of the plan's review of the drawn column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P16
+     - The bitline wire estimate was seven times too small, so the replica, write pulse and
+       supply current were judged on too light a bitline.
+     - high
+     - As row 22 above: estimates from the extraction and column 0 extracted in every bench.
+     - macro_fast, macro_lv, seu_fast, seu_lv, mismatch_lv and reset_fast at every corner with
+       column 0 extracted (CI).
+   * - P17
+     - CI had no room left for the model, logic flow and faults.
+     - high
+     - The lock's twelve macro runs; a CPU budget for each bench; macro_fast takes 1 ns steps
+       when idle.
+     - the per-run CPU table that .ci/run prints; ci_time in signoff/pending.
+   * - P18
+     - The supply current loses most of its margin once every column carries the drawn
+       bitline.
+     - high
+     - A read's wordline falls straight from the replica; the budget by component is in
+       doc/records.rst, "Supply current". The split at SAE stays about 1.3 V at tt, because the
+       gates from the replica to SAE take longer than the bitline takes to fall.
+     - idd on macro_fast at tt with column 0 extracted (CI); row 26 above.
+   * - P19
+     - The CI budgets came from schematic runs.
+     - medium
+     - The budgets are checked against the CI run with column 0 extracted.
+     - the per-run CPU table that .ci/run prints, and the CI cost table in doc/records.rst.
+   * - P20
+     - idd and function_tt share one run but the specification names different netlists.
+     - low
+     - idd is judged on the run with column 0 extracted, which is no lighter than the
+       schematic, and the README says so.
+     - macro_fast at tt (CI).

@@ -136,13 +136,13 @@ set_tracks 1 {RST_N RST OUTB HOLD_N SET OUT   RST VSS SET NS HOLD_N NH1 NH2 Q}
 set_tracks 2 {RST_N OUTB HOLD_N RST SET OUT}
 set yp [row_y 0 p 1.26]
 chain [u 0.80] $yp {
-    {XPRI p 0.42 0.15 0 0}
+    {XPRI p 0.84 0.15 0 0}
     {XPS1 p 1.26 0.15 0 0.27}
     {XPS2 p 1.26 0.15 0 0.27}
     {XPS3 p 1.26 0.15 0 0.27}
-    {XPH1 p 0.42 0.15 0 0.27}
-    {XPH2 p 0.42 0.15 0 0.27}
-    {XPH3 p 0.42 0.15 0 0.27}
+    {XPH1 p 1.26 0.15 0 0.27}
+    {XPH2 p 1.26 0.15 0 0.27}
+    {XPH3 p 1.26 0.15 0 0.27}
     {XPQ p 1.26 0.15 0 0.27}
 }
 set yn [row_y 1 n 1.0]

@@ -32,6 +32,6 @@ row of every such node by looking up every node of the circuit in it, about 2 ms
 iteration on the 10,564 equations of the slice. With 62 nodesets and 16 initial conditions, 75
 iterations of a direct solve took 12 s, and the 1,500 to 2,100 iterations of gmin stepping on
 some draws took 35 to 64 s. The bench now holds the same nodes, and the sections of cells 1 to 14
-as well, through 10 mS sources that conduct only at time 0 (doc/records.rst, Cheaper mismatch
+as well, through 10 mS sources that conduct only at time 0 (the records of commit 1a835fc, Cheaper mismatch
 samples). Most draws still finish on gmin stepping, but in 93 to 332 iterations and 1 to 3 s
 (39 of 40 samples).

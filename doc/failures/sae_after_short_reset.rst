@@ -47,7 +47,7 @@ is still high, which happens only at the start of an access, and only reset clea
 returns only after ACC has fallen, so once a reset has cleared the latch it stays clear for the
 rest of that access, and SAE2 is held low through it. RST_N also cuts SAE directly at the SAE3_N
 stage, two stages from the block's RST_N input, so SAE is down early in the pulse. After the fix
-reset_fast passes at all five corners (doc/records.rst, Short reset pulses).
+reset_fast passes at all five corners (the records of commit 1a835fc, Short reset pulses).
 
 The extra gates cost the normal access a little time. In the timing block bench, SAE rises 23 ps
 later in fast mode (1.439 ns from GCLK) and 31 ps later in low-voltage mode at tt, 1.8 V, and 85

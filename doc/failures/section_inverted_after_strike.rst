@@ -15,6 +15,6 @@ Fix: each set path is a stack of two devices gated by the two core nodes that ho
 (Q and Q2, or QB and QB2), each at half the old length, and the replica section devices of the
 timing block follow. A strike on one core node can no longer open a set path, while an access
 still sets both sections because the two gates agree then. The single-cell bench left no section
-inverted after 48 strikes at each of tt 1.8 V, ss -40 C 1.4 V and ff 125 C 1.98 V (doc/records.rst,
+inverted after 48 strikes at each of tt 1.8 V, ss -40 C 1.4 V and ff 125 C 1.98 V (the records of commit 1a835fc,
 Set stacks against section inversion). The strike benches of the macro have not been rerun with
 the stacked cell yet.

@@ -126,4 +126,4 @@ on KLU took about ten Newton iterations a point where the same run with the entr
 Fix: benches/strike.sp puts ``Rdiag node 0 1e30`` into strike_out and strike_in, and seu_lv.sp
 no longer overrides the frame's ``.option klu``. The strike current is unchanged (the resistor
 carries 1.4e-30 A at 1.4 V, far below the post's 20 uA onset threshold), and the post is unchanged.
-The whole runs are recorded in doc/records.rst, "Strike meters on KLU".
+The whole runs are recorded in the records of commit 1a835fc, "Strike meters on KLU".
