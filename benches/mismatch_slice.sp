@@ -95,8 +95,8 @@ CROW15 CK15 VSS 64f
 CROWB15 CKB15 VSS 10f
 CPERI_PRE PRE_N VSS 37f
 CPERI_WEP WEP VSS 149f $ 70 fF for 60 um of enable gates, scaled to 128 um
-CPERI_SAE SAE VSS 57f
-CPERI_RST RSTB VSS 36f
+CPERI_SAE SAE VSS 96f $ 57 fF for 55 um of tail and reset gates, scaled to 93 um
+CPERI_RST RSTB VSS 56f $ 36 fF for 34 um of output-latch reset gates, scaled to 53 um
 * data inputs: 2.8 fF for 2.42 um of gate, scaled to the four gates of 9.4 um
 CDIN1 DIN1 VSS 10.9f
 CDIN2 DIN2 VSS 10.9f

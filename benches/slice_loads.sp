@@ -13,9 +13,9 @@ XPRE VDD PRE_N VDD VDD sky130_fd_pr__pfet_01v8 w=42.6 l=0.15 ad=0 as=0 pd=0 ps=0
 XWEP VSS WEP VSS VSS sky130_fd_pr__nfet_01v8 w=102.6 l=0.15 ad=0 as=0 pd=0 ps=0 $ 30 write-driver enables and 15 enable inverters
 XWEPP VDD WEP VDD VDD sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 ad=0 as=0 pd=0 ps=0 $ 15 enable inverters
 XSAEN VSS SAE VSS VSS sky130_fd_pr__nfet_01v8 w=30.0 l=0.15 ad=0 as=0 pd=0 ps=0 $ 15 amplifier tails
-XSAEP VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 w=25.2 l=0.15 ad=0 as=0 pd=0 ps=0 $ 60 amplifier reset devices
+XSAEP VDD SAE VDD VDD sky130_fd_pr__pfet_01v8 w=63.0 l=0.15 ad=0 as=0 pd=0 ps=0 $ 60 amplifier reset devices
 XRSTN VSS RST_N VSS VSS sky130_fd_pr__nfet_01v8 w=21.3 l=0.15 ad=0 as=0 pd=0 ps=0 $ output-latch reset inputs
-XRSTP VDD RST_N VDD VDD sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=0 as=0 pd=0 ps=0
+XRSTP VDD RST_N VDD VDD sky130_fd_pr__pfet_01v8 w=31.5 l=0.15 ad=0 as=0 pd=0 ps=0
 .ends slice_periphery
 
 * data inputs of columns 1 to 15, each the four gates of its own write driver

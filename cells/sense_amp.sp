@@ -14,10 +14,13 @@ XPLB LATCHB LATCH VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2
 XPL LATCH LATCHB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22
 
 * reset while SAE is low
-XPROB LATCHB SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-XPRO LATCH SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
-XPRSB SIDEB SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38 $ clears the last decision from the pair drains
-XPRS SIDE SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38 $ clears the last decision from the pair drains
+* A reset inside a read cuts SAE, and the output latch sets again from OUT and OUTB if the
+* amplifier still holds its decision when RST_N returns, so the latch nodes (12 fF of drawn wire)
+* must be back at VDD within about 0.3 ns of SAE falling.
+XPROB LATCHB SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3402 as=0.3402 pd=3.06 ps=3.06 $ lets go of the decision inside a short reset
+XPRO LATCH SAE VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3402 as=0.3402 pd=3.06 ps=3.06 $ lets go of the decision inside a short reset
+XPRSB SIDEB SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22 $ clears the last decision from the pair drains, 9 fF of drawn wire
+XPRS SIDE SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2268 as=0.2268 pd=2.22 ps=2.22 $ clears the last decision from the pair drains, 9 fF of drawn wire
 
 * output buffers
 * Equal first stages on both latch nodes, so the output latch's state-dependent load never

@@ -208,8 +208,8 @@ XPSAE5 SAE3_N SAE2 VDD VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.62 as=1.62 
 XNSAE5 SAE3_N SAE2 SAEM3 VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.62 as=0.84 pd=12.54 ps=12.28 $ twice the single device, in series with XNSAECUT
 XNSAECUT SAEM3 RST_N VSS VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=0.84 as=1.62 pd=12.28 ps=12.54 $ twice the single device, in series with XNSAE5
 XPSAECUT SAE3_N RST_N VDD VDD sky130_fd_pr__pfet_01v8 w=12.0 l=0.15 ad=3.24 as=3.24 pd=24.54 ps=24.54 $ overcomes the NMOS stack while RST_N is still falling
-XPSAE6 SAE SAE3_N VDD VDD sky130_fd_pr__pfet_01v8 w=16.0 l=0.15 ad=4.32 as=4.32 pd=32.54 ps=32.54 $ 16 sense amplifiers
-XNSAE6 SAE SAE3_N VSS VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.15 ad=2.16 as=2.16 pd=16.54 ps=16.54
+XPSAE6 SAE SAE3_N VDD VDD sky130_fd_pr__pfet_01v8 w=24.0 l=0.15 ad=6.48 as=6.48 pd=48.54 ps=48.54 $ 16 sense amplifiers, 140 um of gate and the drawn wire
+XNSAE6 SAE SAE3_N VSS VSS sky130_fd_pr__nfet_01v8 w=16.0 l=0.15 ad=4.32 as=4.32 pd=32.54 ps=32.54 $ SAE down early in a short reset
 
 * WEP on writes, from the sections' access level to the end of the WLEN pulse
 XPWEP1 WEP1_N WE VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54

@@ -69,10 +69,10 @@ set yp [row_y 0 p 1.26]
 chain [u 0.80] $yp {
     {XPLB p 0.84 0.15 0 0}
     {XPL p 0.84 0.15 0 0.27}
-    {XPROB p 0.42 0.15 0 0.27}
-    {XPRO p 0.42 0.15 1 abut}
-    {XPRSB p 0.42 0.15 0 0.27}
-    {XPRS p 0.42 0.15 1 abut}
+    {XPROB p 1.26 0.15 0 0.27}
+    {XPRO p 1.26 0.15 1 abut}
+    {XPRSB p 0.84 0.15 0 0.27}
+    {XPRS p 0.84 0.15 1 abut}
     {XPBUF1 p 1.26 0.15 0 0.27}
     {XPBUF2 p 1.26 0.15 0 0.27}
     {XPBUFB1 p 1.26 0.15 0 0.27}

@@ -46,7 +46,9 @@ module batstore_ctrl (
       .X(reset_n)
   );
 
-  sky130_fd_sc_hd__buf_4 rstb_buffer (
+  // RSTB crosses all 16 columns' output latches and the timing block, about 250 fF with the
+  // drawn wire, and a 0.5 ns pulse must still clear Q at the far column.
+  sky130_fd_sc_hd__buf_8 rstb_buffer (
       .A(RST_N),
       .X(rstb)
   );

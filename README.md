@@ -7,8 +7,9 @@ fault-state registers of an automotive motor-control chip. A mode pin selects a 
 
 The analog blocks are SPICE subcircuits on the kit's 1.8 V devices. The control logic is
 SystemVerilog, synthesised onto the kit's standard cells and typed out as a SPICE subcircuit by
-scripts/ctrl_spice.tcl. The column is drawn in Magic, and the macro benches still simulate its
-schematic with estimated wire loads.
+scripts/ctrl_spice.tcl. The column is drawn in Magic. Column 0 of every bench is the drawn
+column's extraction, and the other 15 columns, the timing block, the row decoder and the control
+logic are schematic, with wire loads estimated from the drawn column.
 
 ```
   A[3:0] D[15:0] WEN CEN MODE RST_N CLK
@@ -79,9 +80,11 @@ each strike at a pause on its cycle's own CK crossing and move the trigger's ste
 precision.
 
 The column is drawn (layout/column.tcl, `make layout`) and is clean in DRC and LVS with its own
-configuration, signoff/column.toml, whose row and planted layout fault pass. Its bitlines carry
-83 to 89 fF of wiring against the 12 fF that the schematic and the replica bitline assume, so
-the macro benches still use the schematic column until the replica follows the drawn bitline.
+configuration, signoff/column.toml, whose row and planted layout fault pass. signoff/batstore.toml
+lists it with its layout, so every struck and measured cell sits in an extracted column. signoff
+still prints the rows as met "on the schematic", because the blocks around the column are not
+drawn. idd is judged on the run with column 0 extracted, which the plan names; with all 16
+columns extracted it reads 0.627 mA, over its limit (doc/failures/supply_current_all_columns_drawn.rst).
 The model rows, the logic bench and flow, and two of the planted circuit faults and the logic
 fault are not built yet. signoff/pending lists every open item with its reason.
 
