@@ -97,9 +97,9 @@ CRWLBWIRE RWLB VSS 44.4f $ 16 tiles of CKB, drawn column's extraction
 * WEP waits until a copy of each section node has reached its access level. A cell that flips
 * before its sections are precharged leaves a set device fighting a section latch after the write.
 * Each copy starts from the rail and is detected at mid-supply, because the cell's own hold levels
-* sit within a threshold of the detectors' trip points at 1.4 V. Set stacks half as wide again
-* brought WEP in while the written cell's p-section was still charging, and at -40 C its high
-* node then kept a split under 0.3 V until the next access.
+* sit within a threshold of the detectors' trip points at 1.4 V. Wider set stacks here, or a
+* WEP driver of twice the width, brought WEP in while the written cell's p-section was still
+* charging, and at -40 C its high node then kept a split under 0.3 V until the next access.
 XNSECSET SECNM VDD RWLB VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.60 ad=0.1176 as=0 pd=1.12 ps=0 $ n-section set stack, twice as wide
 XNSECSETB SECN VDD SECNM VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.60 ad=0.2268 as=0.1176 pd=2.22 ps=1.12 $ second device of the stack
 XNSECSR VSS SECN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0 as=0 pd=0 ps=0 $ a quarter of a state-redundant gate
@@ -222,8 +222,8 @@ XNWEP7 WEPM2 SECP_HIGH WEPM3 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.21 as
 XNWEP2 WEPM3 WE VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.21 as=0.405 pd=3.28 ps=3.54
 XPWEP3 WEP2 WEP1_N VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
 XNWEP3 WEP2 WEP1_N VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.405 as=0.405 pd=3.54 ps=3.54
-XPWEP4 WEP3_N WEP2 VDD VDD sky130_fd_pr__pfet_01v8 w=10.0 l=0.15 ad=2.7 as=2.7 pd=20.54 ps=20.54 $ drives the doubled last stage
-XNWEP4 WEP3_N WEP2 VSS VSS sky130_fd_pr__nfet_01v8 w=5.0 l=0.15 ad=1.35 as=1.35 pd=10.54 ps=10.54 $ drives the doubled last stage
-XPWEP5 WEP WEP3_N VDD VDD sky130_fd_pr__pfet_01v8 w=32.0 l=0.15 ad=8.64 as=8.64 pd=64.54 ps=64.54 $ 16 write drivers of 8.5 um of gate each and the drawn wire
-XNWEP5 WEP WEP3_N VSS VSS sky130_fd_pr__nfet_01v8 w=16.0 l=0.15 ad=4.32 as=4.32 pd=32.54 ps=32.54 $ 16 write drivers of 8.5 um of gate each and the drawn wire
+XPWEP4 WEP3_N WEP2 VDD VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.62 as=1.62 pd=12.54 ps=12.54
+XNWEP4 WEP3_N WEP2 VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
+XPWEP5 WEP WEP3_N VDD VDD sky130_fd_pr__pfet_01v8 w=16.0 l=0.15 ad=4.32 as=4.32 pd=32.54 ps=32.54 $ 16 write drivers; a stronger driver brings WEP in before the sections
+XNWEP5 WEP WEP3_N VSS VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.15 ad=2.16 as=2.16 pd=16.54 ps=16.54
 .ends timing

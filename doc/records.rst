@@ -469,6 +469,280 @@ first strike-free pass (``Error: CK edges missing from the strike-free pass of b
 comparison deck with its measured CK fall moved to a third fall stopped after its first pass
 (``Error: no second CK fall in the strike-free pass``).
 
+Column 0 extracted in every bench
+---------------------------------
+
+signoff/batstore.toml lists the drawn column with its layout (build/layout/column.gds from
+``make layout``), so wherever a deck instantiates ``column`` it gets Magic's extraction. That is
+column 0 of macro_fast, macro_lv, both strike slices, the mismatch slice and the reset slice.
+The 15 other macro columns are the schematic ``column_load`` with the wire estimates below, and
+every struck or measured cell sits in column 0. The drawn column labels all eight storage
+nodes of every row, so the benches reach them by their flat names (xdut.xcol0.xcell3_q).
+
+``signoff extract signoff/batstore.toml column`` gives 504 devices. Every bulk is on VDD or VSS,
+and every device carries drain and source areas and perimeters except the sense amplifier's
+two shorted dummies, whose source area is zero. So the struck nodes have their junctions.
+
+signoff prints the rows of these runs as met "on the schematic", because the timing block, the
+row decoder and the control logic are not drawn yet. Only column 0 is extracted.
+
+Wire estimates from the drawn column
+------------------------------------
+
+Each figure is the sum of every capacitor on the net in the drawn column's extraction (the tile
+of commit 54fcec2). A tile is 10.31 um wide, so a row wire over the 15 schematic columns is 15
+tiles of CK and CKB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - extracted, one column
+     - estimate before
+     - estimate now
+     - where
+   * - BL, BLB
+     - 83.0 fF, 89.1 fF
+     - 12 fF each
+     - 83 fF, 89 fF
+     - cells/column.sp, so column_load
+   * - replica bitline RBL
+     - (mean of BL and BLB)
+     - 12 fF
+     - 86 fF
+     - cells/timing.sp
+   * - CK, CKB of a row
+     - 5.13 fF, 2.77 fF a tile
+     - 17.4 fF each
+     - 77.0 fF, 41.6 fF
+     - cells/batstore.sp and both slices
+   * - replica wordline RWL, RWLB, dummy row CK
+     - 16 tiles
+     - 17.4 fF
+     - 82 fF, 44.4 fF, 82 fF
+     - cells/timing.sp, cells/row_decoder.sp
+   * - PRE_N, WEP, SAE, RSTB
+     - 2.09, 7.34, 6.47, 6.01 fF
+     - 15.6 fF each
+     - 31.4, 110, 97, 90 fF
+     - cells/batstore.sp and both slices
+
+The extraction also gives every cell's Q and QB about 10 fF, Q2 and QB2 7.6 fF and the section
+nodes 4.5 to 5 fF, the amplifier's latch nodes 12 fF and OUT and OUTB 10 fF. The schematic
+columns have no estimate for those, so the macro's supply current leaves out about 5 uA a
+column (see "Supply current").
+
+Where the access went on the drawn column
+-----------------------------------------
+
+With column 0 extracted and nothing else changed, read access at tt grew from 2.17 to 2.82 ns
+(``signoff sim build/probe/probe.toml macro_probe_fast --corner tt``, /work/runs/ext_tt0, a copy
+of macro_fast that saves the inner nodes). The bitline was not the cause. At SAE the drawn
+column's bitlines were already 1.29 V apart, against 1.83 V on its schematic neighbour. The time
+went after SAE:
+
+.. list-table::
+   :header-rows: 1
+
+   * - read of word 0, tt, 1.8 V
+     - SAE to OUTB
+     - OUTB to Q
+   * - column 1, schematic
+     - 0.16 ns
+     - 0.25 ns
+   * - column 0, extracted
+     - 0.51 ns
+     - 0.55 ns
+
+The column bench with the amplifier's and output latch's inner nodes saved (ss, -40 C,
+1.62 V, extracted, /work/runs/colp_ss) showed the amplifier deciding in about 0.3 ns, and then
+its minimum first buffers taking 0.7 ns to swing LATCH_N and LATCHB_N (8 fF of drawn wire each),
+and the output latch's two 0.84 um PMOS in series taking 0.5 ns to raise SET (8 fF). SAE to Q
+was 1.9 ns, and in the macro at ss Q rose only as SAE fell. The fix and its figures are in
+doc/failures/drawn_read_path_slow.rst: SAE to Q at ss came down to 1.31 ns on the same bench
+(/work/runs/colp_ss2), and the macro's access at ss, 1.62 V from 4.84 to 4.46 ns
+(/work/runs/ewl_ss, /work/runs/wd_ss).
+
+Write timing on the drawn bitline
+---------------------------------
+
+In a write the cell reads its old value onto its bitlines while WEP waits for the replica
+sections, so by the time the write driver starts, the bitline that must end high has been
+discharged to about 0 V. The heavier drawn bitline made the driver slower to pull it back and
+the cell slower to flip, and the fast-mode write ratio at sf, -40 C, 1.62 V rose over 0.7 on the
+extracted column. Each step below ran
+``signoff sim benches/mismatch_fast_signoff.toml mismatch_fast --corner sf --at vdd=1.62
+--samples 3 -j 3`` (extracted column 0):
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - write_ratio, samples 1 to 3
+     - run
+   * - write driver 1.5 times wider (pull-down 3 um, pull-up 4.5 um)
+     - 0.697 to 0.778
+     - /work/runs/mmf_sf_base
+   * - replica section set stacks 1.5 times wider, WEP driver doubled
+     - 0.657 to 0.716
+     - /work/runs/mmf_sf_new
+   * - write capacitor 40 to 50 um
+     - 0.672 to 0.733
+     - /work/runs/mmf_sf_cap50
+   * - write and low-voltage capacitor holds 0.42 to 4 um
+     - 0.527 to 0.553
+     - /work/runs/mmf_probe2
+   * - replica section set stacks back to their width, with the output latch and address-margin
+       changes
+     - 0.513 to 0.580
+     - /work/runs/v2_mmf_sf
+
+The worst write in every run up to the holds was the pattern's first, which came right after
+power-up with the write capacitor only partly charged through its 0.42 um hold device, so the
+wider capacitor could not lengthen it (doc/failures/write_cap_after_power_up.rst). At ss,
+-40 C, 1.62 V in the macro (no mismatch) the section wait took 1.15 ns of the 1.74 ns from CK to
+the flip (/work/runs/wd_ss). The wider section stacks and the doubled WEP driver shortened it,
+but brought WEP in while the written cell's p-section was still charging, and both strike
+benches then refused a QP strike (doc/failures/wep_before_sections.rst), so both went back to
+their former width. The last row still has the doubled WEP driver, so the write ratio of the
+design as it stands is a little above it; make write_fast_mismatch has not been run on it.
+
+Supply current
+--------------
+
+idd is judged on macro_fast at tt, 1.8 V, 50 MHz with column 0 extracted and the other columns
+on their drawn bitline estimates, the same run as function_tt. On the design of this landing it
+read 0.5668 mA (/work/runs/cur_tt, 200 ps step) and 0.5664 mA (/work/runs/cur_ms_tt, 1 ns step).
+Over the four cycles that the figure averages, the supply delivered 12.7 and 13.2 pC in the two
+writes and 9.7 and 9.8 pC in the two reads (/work/runs/cur_tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - part, one 50 MHz cycle pair (a write and a read)
+     - charge
+     - how it was found
+   * - bitlines in a write, both swung about 1.8 V in 16 columns
+     - 7.2 pC
+     - 2 x 16 x 125 fF x 1.8 V; both bitlines of columns 0 and 1 fell below 0.11 V
+   * - bitlines in a read, one swung 1.8 V and the other 0.25 V
+     - 4.1 pC
+     - 16 x 125 fF x 2.05 V
+   * - write capacitor of the replica, about 1.1 V
+     - 2.0 pC
+     - 50 um by 4 um of gate, RBL down to 0.6 V in writes
+   * - everything else (row and column wires, cells, amplifiers, output latches, control logic,
+       timing block, crowbar current)
+     - 9.6 pC
+     - by difference from the measured 22.9 pC
+
+A bitline pair of the drawn column carries about 125 fF with its devices, so the bitlines take
+half of the supply current. A write costs two bitline swings in this cell, not the one that the
+plan assumed: the cell reads its old value onto the bitline that must end high while WEP waits
+for the sections, and the write driver then pulls that bitline back up. A read's wordline now
+falls straight from the replica, about 0.12 ns sooner, which saved 4 uA (0.5489 to 0.5452 mA,
+/work/runs/est_tt and /work/runs/ewl_tt). The split at SAE is about 1.3 V at tt and the
+bitline still reaches ground before CK falls, because the gates from the replica to SAE take
+0.3 to 0.4 ns while the bitline falls about 3 V/ns. A split of 0.3 V at SAE, as the plan asked,
+would need SAE within 0.1 ns of the wordline.
+
+With every column extracted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A scratch macro with all 16 columns taken from the extraction (``build/probe/batstore16.sp``,
+the row and column wire estimates removed because each extracted column carries its own, and
+``.option rshunt=1e15``, see doc/failures/extracted_operating_point.rst) ran macro_fast at tt
+with 1 ns steps: no error, access 2.878 ns, idd 0.627 mA (``signoff sim build/probe/probe.toml
+macro_fast16 --corner tt``, /work/runs/all16_tt). That is 60 uA, 4 uA a column, above the row's
+own circuit, for the wiring of the storage nodes, amplifier, output latch and write driver
+that the schematic columns lack, and it is over the 0.6 mA limit
+(doc/failures/supply_current_all_columns_drawn.rst). On the tile and circuit before this
+landing's changes the same kind of run read 0.582 mA (/work/runs/hB/macro_fast16, 200 ps steps,
+the old row and replica estimates).
+
+Precharge
+---------
+
+Both bitlines of columns 0 and 1 and the replica bitline stood within 0.01 mV of VDD at every
+clock edge after the first, at tt, 1.8 V and 50 MHz (/work/runs/cur_tt) and at ss, -40 C, 1.4 V
+and 10 MHz (/work/runs/cur_lvss). At ss, -40 C, 1.62 V and 50 MHz, the slowest fast-mode case,
+they were back within 10 mV of VDD 7.3 to 8.7 ns after the clock edge, 11 ns before the next one
+(/work/runs/wd_ss, before the output latch and address-margin changes, which do not touch
+precharge).
+
+Address margin
+--------------
+
+One more inverter pair (2.0 um and 1.0 um) now takes READY to the WLEN NAND, so only WLEN's
+rising edge moves and the pulses keep their width. The timing block bench
+(``benches/blocks/timing.sp``, cut after its first pass, schematic, run as plain ngspice on a
+copy of the deck with ``.lib``, ``.temp`` and ``vdd`` edited, /work/runs/hA/before and
+/work/runs/hA/after2) read, before and after:
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - address margin (design 150 ps)
+     - GCLK to WLEN
+   * - ff, -40 C, 1.98 V
+     - 148.2 to 181.5 ps
+     - 0.575 to 0.608 ns
+   * - ff, 125 C, 1.98 V
+     - 168.8 to 206.7 ps
+     - 0.619 to 0.657 ns
+   * - tt, 27 C, 1.8 V
+     - 198.4 to 243.7 ps
+     - 0.787 to 0.832 ns
+   * - ss, -40 C, 1.62 V
+     - 280.3 to 345.6 ps
+     - 1.275 to 1.340 ns
+   * - ss, -40 C, 1.4 V
+     - 462.8 to 564.5 ps
+     - 2.217 to 2.318 ns
+
+access_errors was 0 at every crossing. These runs used the timing block of commit 1079081. This
+landing also gave the WLEN NAND a third device in series (the read-done input), with the three
+at 1.5 um so that the stack pulls down about as hard as the two 1 um devices did. The margin was
+not measured again on the present block. The pair first sat after the NAND (/work/runs/hA/after1, 185.3 ps at ff, -40 C), where it
+also delayed WLEN's fall and lengthened a fast read's pulse at ss, 1.4 V from 2.001 to 2.108 ns.
+
+Offset of column 0's own amplifier
+----------------------------------
+
+mismatch_lv and mismatch_fast measure the offset of column 0's own amplifier after the pattern,
+in the same run (benches/mismatch_offset.sp, doc/benches.rst). A 3 GHz sine on a spare capacitor
+during the first 1.5 ns of each search pulse holds the solver to about 30 ps steps there. On
+sample 1 (seven steps from 128 mV, plain ngspice on a copy of the run deck, /work/runs/hC/dev)
+the offsets for a one and a zero read 19.06 and 22.26 mV with the slice's own 5 ns step limit,
+12.89 and 18.21 mV with the 3 GHz sine, 11.09 and 18.00 mV with a 10 GHz sine, and 11.54 and
+18.00 mV on 20 ps steps everywhere.
+
+The dependence on history (benches/mismatch_history.sp with its configuration
+benches/mismatch_history_signoff.toml, samples 1 and 4, /work/runs/hC/dev): with 100 ns of SAE
+low before the searched decision the last decision moved the offsets by 0.01 mV, and with 3 ns by
+1.4 to 4.3 mV, because the amplifier has not finished its reset. Reads leave SAE low for about
+27 ns in low-voltage mode, so the amplifier was left as it is. The earlier 15 to 65 mV came from
+the old probe's 1.5 ns reset (doc/failures/offset_search_reset_time.rst).
+
+On this landing's circuit at ss, -40 C, 1.4 V (``signoff sim signoff/batstore.toml mismatch_lv
+--corner ss --samples 3 -j 3``, /work/runs/cur_mm_lv, before the output latch, address-margin and
+replica-section changes): offsets 86.7 / -61.7, 32.9 / -6.4 and 21.6 / -4.1 mV, margin_mv 1306
+to 1371, margin_lv 0.0255, write_ratio 0.363 to 0.410. A sample took 118 to 124 s of analysis
+with two macro runs beside it. Two cheaper searches were tried on the same three samples: no
+sine with a 6 ns SAE period (/work/runs/mm_fast6, offsets within 2.4 mV on samples 1 and 2 and
+up to 14.5 mV off on sample 3, 87 to 93 s), and a 1 GHz sine with a 6 ns period
+(/work/runs/mm_p1g, up to 8 mV off, 91 to 101 s). Neither is used.
+
+Step size of the macro benches
+------------------------------
+
+macro_fast at tt with a 1 ns longest step against 200 ps, side by side on this landing's circuit
+(/work/runs/cur_ms_tt and /work/runs/cur_tt): access 2.8563 against 2.8587 ns, idd 0.56643
+against 0.56684 mA, 866 against 1,324 accepted time points, 292 against 351 s of analysis.
+macro_fast now takes 1 ns. macro_lv with 4 ns against its 1 ns at ss, -40 C, 1.4 V
+(/work/runs/lv4_ss) wrote word 15 early and read 17 wrong bits, so macro_lv keeps 1 ns.
+
 Earlier findings still in force
 -------------------------------
 
