@@ -25,6 +25,6 @@ XNH3 NH2 RST_N VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.14 as=0.27 pd=2
 
 * output
 XPQ Q HOLD_N VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3402 as=0.3402 pd=3.06 ps=3.06 $ kit input plus 20 fF
-XNQ Q HOLD_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1755 as=0.1755 pd=1.84 ps=1.84 $ kit input plus 20 fF
+XNQ Q HOLD_N VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3402 as=0.3402 pd=3.06 ps=3.06 $ Q at 0 within 0.3 ns of a 0.5 ns reset at ss
 
 .ends out_latch

@@ -145,7 +145,7 @@ chain [u 0.80] $yp {
     {XPH3 p 1.26 0.15 0 0.27}
     {XPQ p 1.26 0.15 0 0.27}
 }
-set yn [row_y 1 n 1.0]
+set yn [row_y 1 n 1.26]
 chain [u 0.80] $yn {
     {XNRI n 0.42 0.15 0 0}
     {XNS1 n 0.42 0.15 0 0.27}
@@ -154,7 +154,7 @@ chain [u 0.80] $yn {
     {XNH1 n 1.0 0.15 0 0.27}
     {XNH2 n 1.0 0.15 0 0.27}
     {XNH3 n 1.0 0.15 0 0.27}
-    {XNQ n 0.65 0.15 0 0.27}
+    {XNQ n 1.26 0.15 0 0.27}
 }
 foreach {dev d g s} {
     XPRI RST RST_N VDD  XPS1 SET RST PS  XPS2 PS OUTB VDD  XPS3 PS HOLD_N VDD

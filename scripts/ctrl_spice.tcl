@@ -42,6 +42,7 @@ set kit_cells {
     sky130_fd_sc_hd__buf_2     {{A VGND VNB VPB VPWR X} {X}}
     sky130_fd_sc_hd__buf_4     {{A VGND VNB VPB VPWR X} {X}}
     sky130_fd_sc_hd__buf_8     {{A VGND VNB VPB VPWR X} {X}}
+    sky130_fd_sc_hd__buf_16    {{A VGND VNB VPB VPWR X} {X}}
     sky130_fd_sc_hd__clkbuf_1  {{A VGND VNB VPB VPWR X} {X}}
     sky130_fd_sc_hd__clkbuf_2  {{A VGND VNB VPB VPWR X} {X}}
     sky130_fd_sc_hd__clkbuf_4  {{A VGND VNB VPB VPWR X} {X}}
