@@ -249,11 +249,13 @@ Review of the first circuit
        (doc/failures/address_margin_ff_cold.rst).
    * - 25
      - A 0.5 ns RST_N pulse inside a read or a write left Q at 1 at sf, -40 C, 1.62 V on the
-       extracted column. RSTB reaches the column with slow edges over its drawn wire, and the
-       output latch's 0.42 um pull-ups could not raise HOLD_N within the pulse.
+       extracted column. RSTB reaches the column late over its drawn wire, the output latch's
+       0.42 um pull-ups could not raise HOLD_N within the pulse, and the amplifier still held
+       its decision when RSTB returned.
      - high
-     - The output latch's HOLD_N pull-ups are 1.26 um and its reset inverter 0.84 um, in the
-       schematic and the drawn tile.
+     - RSTB comes from a buf_8; the output latch's HOLD_N pull-ups and Q pull-down, and the
+       amplifier's reset devices, are larger, in the schematic and the drawn tiles; the SAE
+       driver is larger (doc/failures/reset_on_drawn_column.rst).
      - reset_fast at every corner (row reset_pulse, CI).
    * - 26
      - With every column drawn, the supply current at tt, 1.8 V, 50 MHz reads 0.627 mA against
