@@ -106,8 +106,10 @@ xstart13 xdut.xcol0.xcell13_q xdut.xcol0.xcell13_qb xdut.xcol0.xcell13_q2 xdut.x
 xstart14 xdut.xcol0.xcell14_q xdut.xcol0.xcell14_qb xdut.xcol0.xcell14_q2 xdut.xcol0.xcell14_qb2 xdut.xcol0.xcell14_qp xdut.xcol0.xcell14_qpb xdut.xcol0.xcell14_qn xdut.xcol0.xcell14_qnb cell_start bit=0
 
 * Device bypass skips the model evaluation of transistors whose terminals have not moved. It
-* took 45% off the transient and moved write_ratio by 0.4% on a sample at ss, 1.4 V.
-.option klu bypass=1
+* took 45% off the transient and moved write_ratio by 0.4% on a sample at ss, 1.4 V. The shunt
+* keeps the operating point off the false solution that true gmin stepping found on 8 of 40
+* samples with column 0 extracted.
+.option klu bypass=1 rshunt=1e15
 
 * end of the pattern, once the last read has precharged its bitlines
 .param pattern_end = {4*T + 14n}

@@ -611,8 +611,10 @@ Supply current
 --------------
 
 idd is judged on macro_fast at tt, 1.8 V, 50 MHz with column 0 extracted and the other columns
-on their drawn bitline estimates, the same run as function_tt. On the design of this landing it
-read 0.5668 mA (/work/runs/cur_tt, 200 ps step) and 0.5664 mA (/work/runs/cur_ms_tt, 1 ns step).
+on their drawn bitline estimates, the same run as function_tt. Before the output latch, reset,
+address-margin and WEP changes at the end of this landing it read 0.5668 mA (/work/runs/cur_tt,
+200 ps step) and 0.5664 mA (/work/runs/cur_ms_tt, 1 ns step); the CI run below gives the figure
+of the circuit as it stands.
 Over the four cycles that the figure averages, the supply delivered 12.7 and 13.2 pC in the two
 writes and 9.7 and 9.8 pC in the two reads (/work/runs/cur_tt).
 
@@ -742,6 +744,89 @@ macro_fast at tt with a 1 ns longest step against 200 ps, side by side on this l
 against 0.56684 mA, 866 against 1,324 accepted time points, 292 against 351 s of analysis.
 macro_fast now takes 1 ns. macro_lv with 4 ns against its 1 ns at ss, -40 C, 1.4 V
 (/work/runs/lv4_ss) wrote word 15 early and read 17 wrong bits, so macro_lv keeps 1 ns.
+
+CI run of commit cdfdf85
+------------------------
+
+``.ci/run`` on a clean clone with an empty HOME took 5,794 s (96.6 minutes) and ended in SIGNOFF
+FAIL for batstore (signoff 5,698 s wall, 16,857 CPU-s) and SIGNOFF PASS for the column
+(161 s). The failure was 8 of 40 mismatch samples that started from a false operating point
+(doc/failures/mismatch_false_operating_point.rst); the shunt that cures it went in afterwards,
+and CI was not run again. Figures, column 0 extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - figures
+   * - macro_fast
+     - no error at any corner; access 2.98 ns (tt, 1.8 V), 3.13 to 4.58 ns at 1.62 V (ss the
+       slowest); idd 0.5727 mA at tt
+   * - macro_lv
+     - no error; access 5.53 to 10.29 ns (ss the slowest)
+   * - seu_fast
+     - no bit lost, no sequence bit lost, no read error at any corner; onsets within 1.03 ps;
+       core recovery 1.76 to 2.89 ns
+   * - seu_lv
+     - no bit lost in any case that ran; tt, ff and fs accepted every case; ss refused one QP
+       strike and sf three (doc/failures/p_section_split_lv_drawn.rst)
+   * - mismatch_lv
+     - 32 samples: margin_mv 1267 to 1379 (sigma/mean 0.024), write_ratio at worst 0.472
+   * - reset_fast
+     - no error at any corner
+   * - standby
+     - 118.5 uA at ff, 125 C, 1.98 V
+   * - column_read (column configuration)
+     - split 1599 mV at ss, 1790 mV at tt, 1971 mV at ff
+
+Analysis CPU by bench, from the table that ``.ci/run`` prints:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - analysis s
+     - worst run s
+     - budget s
+   * - macro_fast
+     - 7
+     - 1,906
+     - 438
+     - 450
+   * - macro_lv
+     - 5
+     - 2,141
+     - 480
+     - 450
+   * - seu_fast
+     - 5
+     - 2,602
+     - 662
+     - 250
+   * - seu_lv
+     - 5
+     - 3,253
+     - 749
+     - 500
+   * - mismatch_lv
+     - 40
+     - 4,208
+     - 127
+     - 30
+   * - reset_fast
+     - 5
+     - 367
+     - 94
+     - 90
+   * - standby
+     - 1
+     - 251
+     - 251
+     - 120
+
+The mismatch samples cost three to four times their budget, because the offset search runs on
+the whole slice, and the strike benches twice theirs.
 
 Earlier findings still in force
 -------------------------------

@@ -45,34 +45,37 @@ See doc/design_review.rst for why the published 18-transistor arrangement was no
 
 ## Results
 
-Figures from the schematic with estimated wire loads, worst over the corners named: tt (27 C),
-ss (-40 C), ff (125 C), sf and fs (-40 C). Fast-mode access is at 1.62 V and low-voltage access
-at 1.4 V at every corner. Every figure but the critical charge comes from `.ci/run` on a clean
-clone of commit d07d80f (build/signoff/batstore and build/signoff/column of that clone, 72.6
-minutes); the critical charge comes from a make target outside CI. The core recovery is read
-through the trapezoidal rule's ringing on the struck node and can read up to 0.4 ns low in
-low-voltage mode (doc/failures/core_recovery_ringing.rst). doc/records.rst holds the runs behind
+Figures with column 0 extracted and the rest schematic with wire loads estimated from the drawn
+column, worst over the corners named: tt (27 C), ss (-40 C), ff (125 C), sf and fs (-40 C).
+Fast-mode access is at 1.62 V and low-voltage access at 1.4 V at every corner. Every figure but
+the critical charge comes from `.ci/run` on a clean clone of commit cdfdf85
+(build/signoff/batstore and build/signoff/column of that clone, 96.6 minutes, SIGNOFF FAIL because
+8 mismatch samples started from a false operating point; the shunt that cures it was added
+afterwards and CI was not run again); the critical charge comes from
+a make target outside CI on a single schematic cell. idd is judged on the macro_fast run at tt
+with column 0 extracted, as the plan names; with all 16 columns extracted it reads 0.627 mA
+(doc/failures/supply_current_all_columns_drawn.rst). doc/records.rst holds the runs behind
 these figures with their commands.
 
 | row | limit | figure | run |
 |---|---|---|---|
-| function_tt, wrong bits, fast mode, tt | 0 | 0 | macro_fast, schematic |
-| function_fast, wrong bits, every corner | 0 | 0 | macro_fast, schematic |
-| function_lv, wrong bits, 1.4 V, every corner | 0 | 0 | macro_lv, schematic |
-| read_fast, clock to last Q, 50 MHz, 1.62 V | 8 ns | 3.33 ns (ss) | macro_fast, schematic |
-| read_lv, clock to last Q, 10 MHz, 1.4 V | 40 ns | 7.80 ns (ss) | macro_lv, schematic |
-| idd, mean supply current, 50 MHz, tt, 1.8 V | 0.6 mA | 0.368 mA | macro_fast, schematic |
-| margin_lv, sigma/mean of split minus measured offset | 0.1666 | 0.0186 (40 samples) | mismatch_lv, schematic |
-| write_lv, flip over write pulse | 0.7 | 0.448 (worst of 40) | mismatch_lv, schematic |
-| seu_fast, bits lost, 1.62 V | 0 | 0 at every corner, onsets within 1.05 ps | seu_fast, schematic |
-| seu_fast read errors, strike during a read | 0 | 0 at every corner | seu_fast, schematic |
-| seu_lv, bits lost, 1.4 V | 0 | 0 at every corner, onsets within 1.07 ps | seu_lv, schematic |
-| recovery_fast at ss (stretch) | 2 ns | 20 ns (section nodes); core nodes 1.56 ns | seu_fast, schematic |
-| recovery_lv at ss (stretch) | 2 ns | 100 ns (section nodes); core nodes 1.70 ns | seu_lv, schematic |
+| function_tt, wrong bits, fast mode, tt | 0 | 0 | macro_fast, column 0 extracted |
+| function_fast, wrong bits, every corner | 0 | 0 | macro_fast, column 0 extracted |
+| function_lv, wrong bits, 1.4 V, every corner | 0 | 0 | macro_lv, column 0 extracted |
+| read_fast, clock to last Q, 50 MHz, 1.62 V | 8 ns | 4.58 ns (ss) | macro_fast, column 0 extracted |
+| read_lv, clock to last Q, 10 MHz, 1.4 V | 40 ns | 10.29 ns (ss) | macro_lv, column 0 extracted |
+| idd, mean supply current, 50 MHz, tt, 1.8 V | 0.6 mA | 0.573 mA | macro_fast, column 0 extracted |
+| margin_lv, sigma/mean of split minus own amplifier's offset | 0.1666 | 0.024 on the 32 samples that gave a figure (8 started from a false operating point) | mismatch_lv, column 0 extracted |
+| write_lv, flip over write pulse | 0.7 | 0.472 (worst of the 32 samples that gave a figure) | mismatch_lv, column 0 extracted |
+| seu_fast, bits lost, 1.62 V | 0 | 0 at every corner, onsets within 1.03 ps | seu_fast, column 0 extracted |
+| seu_fast read errors, strike during a read | 0 | 0 at every corner | seu_fast, column 0 extracted |
+| seu_lv, bits lost, 1.4 V | 0 | 0 in every case that ran; at ss and sf the landing check refuses one and three QP strikes (pending) | seu_lv, column 0 extracted |
+| recovery_fast at ss (stretch) | 2 ns | 20 ns (section nodes); core nodes 2.52 ns | seu_fast, column 0 extracted |
+| recovery_lv at ss (stretch) | 2 ns | 100 ns (section nodes); core nodes 3.69 ns | seu_lv, column 0 extracted |
 | smallest critical charge, ss, -40 C | 0.7 pC | 4.05 pC (QB2 low, 1.4 V) | make critical_charge, single cell, schematic |
-| reset_pulse, errors after 0.5 ns RST_N pulses, 1.62 V | 0 | 0 at every corner | reset_fast, schematic |
-| standby at ff, 125 C, 1.98 V (stretch) | 2 uA | 105.1 uA (not met) | standby, schematic |
-| read_split of the drawn column alone, SAE 1.2 ns after CK | 120 mV | 1600 mV (ss) | column_read, extracted |
+| reset_pulse, errors after 0.5 ns RST_N pulses, 1.62 V | 0 | 0 at every corner | reset_fast, column 0 extracted |
+| standby at ff, 125 C, 1.98 V (stretch) | 2 uA | 118.5 uA (not met) | standby, column 0 extracted |
+| read_split of the drawn column alone, SAE 1.2 ns after CK | 120 mV | 1599 mV (ss) | column_read, extracted |
 
 Every binding strike case hits a cell that a write has flipped, so that both of its sections
 are set (at -40 C the p-section cannot raise its high node in hold). The strike benches place
@@ -95,7 +98,7 @@ Magic, Netgen and KLayout)
 and `signoff`, the sign-off command that judges every row. Only `SIGNOFF PASS` on the last line of
 `signoff run` is signed off; `SIGNOFF OPEN` means that all that fails is listed in signoff/pending.
 
-Run the main bench (macro_fast at tt, about 5 CPU-minutes and 6 GB):
+Run the main bench (macro_fast at tt, about 6 minutes and 7.3 GB):
 
     make bench
 
