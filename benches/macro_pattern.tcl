@@ -6,7 +6,12 @@ namespace eval pattern {
     variable mask 0xFFFF
 
     # op address data; edge k is at (k+1) periods, inputs change half a period before it
+    # The first three cycles leave words 0 and 15 and Q at the complements of what follows, so
+    # every write of cycles 3 to 6 flips all 16 bits and every read changes all 16 outputs.
     variable cycles {
+        {W 0  N}
+        {W 15 P}
+        {R 0  N}
         {W 0  P}
         {R 0  P}
         {W 15 N}
@@ -17,7 +22,7 @@ namespace eval pattern {
     }
 
     # mean supply current is taken over these alternating writes and reads
-    variable current_cycles {0 3}
+    variable current_cycles {3 6}
 
     proc value {symbol} {
         variable word

@@ -17,9 +17,11 @@ its test in tests/.
      - figures
    * - macro_fast, macro_lv
      - whole macro
-     - writes A5C3 to word 0 and its complement to word 15 and reads them back, resets from
-       inside a write of word 5 (RST_N falls as that word's CK crosses half supply), then reads
-       words 0 and 15 again; 20 ns and 100 ns periods
+     - writes the complement of A5C3 to word 0 and A5C3 to word 15 and reads word 0, then
+       writes A5C3 to word 0 and its complement to word 15 and reads each back, so that every
+       write flips all 16 bits and every read changes all 16 outputs (idd is the mean over these
+       four cycles); then resets from inside a write of word 5 (RST_N falls as that word's CK
+       crosses half supply) and reads words 0 and 15 again; 20 ns and 100 ns periods
      - errors, access_ns, idd_ma
    * - seu_fast, seu_lv
      - slice: column 0 in full with the decoder, timing and control; the other 15 columns as the

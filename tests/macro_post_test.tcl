@@ -138,7 +138,7 @@ check "factor of 2 in access is seen" [expr {$status eq "ok" && [near $f(access_
 array unset f
 
 # the worst read wins in either order
-foreach {label cycle} {early 1 late 6} {
+foreach {label cycle} {early 4 late 9} {
     synth $work/slow_$label.dat slow [list $cycle 7 4.5e-9]
     lassign [post $work/slow_$label.dat] status figures
     array set f $figures
@@ -147,7 +147,7 @@ foreach {label cycle} {early 1 late 6} {
 }
 
 # a wrong bit stays on Q until the next read, so it counts at its read and at the write after it
-synth $work/flip.dat flip {1 3}
+synth $work/flip.dat flip {2 3}
 lassign [post $work/flip.dat] status figures
 array set f $figures
 check "one wrong bit counts at two checks" [expr {$status eq "ok" && $f(errors) == 2}]
