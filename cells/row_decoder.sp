@@ -51,24 +51,16 @@ XPCKB CKB DRIVEB VDD VDD sky130_fd_pr__pfet_01v8 w=96.0 l=0.15 ad=25.92 as=25.92
 XNCKB CKB DRIVEB VSS VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.62 as=1.62 pd=12.54 ps=12.54
 .ends row_decoder_row
 
-* one CK line of cells, for the dummy row
-.subckt row_decoder_ckload CK VDD VSS
-XNGATE VSS CK VSS VSS sky130_fd_pr__nfet_01v8 w=41.6 l=0.20 ad=0 as=0 pd=0 ps=0 $ 64 access gates
-XPDIFF VDD VDD CK VDD sky130_fd_pr__pfet_01v8 w=13.44 l=0.40 ad=0 as=3.629 pd=0 ps=44.16 $ 32 set-device sources
-CWIRE CK VSS 82f $ 16 tiles of CK, drawn column's extraction
-.ends row_decoder_ckload
-
-.subckt row_decoder A0 A1 A2 A3 WLEN CK0 CK1 CK2 CK3 CK4 CK5 CK6 CK7 CK8 CK9 CK10 CK11 CK12 CK13 CK14 CK15
+.subckt row_decoder A0 A1 A2 A3 WLEN RWL CK0 CK1 CK2 CK3 CK4 CK5 CK6 CK7 CK8 CK9 CK10 CK11 CK12 CK13 CK14 CK15
 + CKB0 CKB1 CKB2 CKB3 CKB4 CKB5 CKB6 CKB7 CKB8 CKB9 CKB10 CKB11 CKB12 CKB13 CKB14 CKB15 VDD VSS
 
 * latch control
-* The dummy row is a copy of one row with its CK load. The latches reopen only after its CK
-* has dropped through the detector and a further delay, so every CK is near ground before the
-* address may change.
-XDUMMY VDD VDD WLEN DUMMY_CK DUMMY_CKB VDD VSS row_decoder_row
-XDUMMYLOAD DUMMY_CK VDD VSS row_decoder_ckload
-XPDET1 DET1 DUMMY_CK VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38 $ weak, low threshold
-XNDET1 DET1 DUMMY_CK VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
+* RWL is the timing block's replica wordline, a copy of one row with its CK load. The latches
+* reopen only after it has dropped through the detector and a further delay, so every CK is near
+* ground before the address may change. A dummy row of its own would cost as much supply charge
+* as the selected row in every access.
+XPDET1 DET1 RWL VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38 $ weak, low threshold
+XNDET1 DET1 RWL VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.08 as=1.08 pd=8.54 ps=8.54
 XPDET2 DET2 DET1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 XNDET2 DET2 DET1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38
 XPDET3 DET3 DET2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1134 as=0.1134 pd=1.38 ps=1.38

@@ -8,7 +8,7 @@ XNACCESS2 RBL RWL PATH2 VSS sky130_fd_pr__nfet_01v8 w=0.65 l=0.20 ad=0.1755 as=0
 XNPULL2 PATH2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.14 as=0.27 pd=2.28 ps=2.54 $ bit cell pull-down
 .ends timing_replica_cell
 
-.subckt timing GCLK WE MODE RST_N WLEN PRE_N SAE WEP VDD VSS
+.subckt timing GCLK WE MODE RST_N WLEN RWL PRE_N SAE WEP VDD VSS
 
 * Width of the MOS capacitor that a write adds to RBL. It sets the write pulse, which must cover
 * the WEP wait and the flip of a mismatched cell within 70%, and is tuned at sf, -40 C, 1.62 V
@@ -82,10 +82,11 @@ XPWL3 WLEN2 WLEN1_N VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.54 as=0.54
 XNWL3 WLEN2 WLEN1_N VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.27 as=0.27 pd=2.54 ps=2.54
 XPWL4 WLEN3_N WLEN2 VDD VDD sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.62 as=1.62 pd=12.54 ps=12.54
 XNWL4 WLEN3_N WLEN2 VSS VSS sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.81 as=0.81 pd=6.54 ps=6.54
-XPWL5 WLEN WLEN3_N VDD VDD sky130_fd_pr__pfet_01v8 w=20.0 l=0.15 ad=5.4 as=5.4 pd=40.54 ps=40.54 $ 18 NAND3 inputs and wire
+XPWL5 WLEN WLEN3_N VDD VDD sky130_fd_pr__pfet_01v8 w=20.0 l=0.15 ad=5.4 as=5.4 pd=40.54 ps=40.54 $ 17 NAND3 inputs and wire
 XNWL5 WLEN WLEN3_N VSS VSS sky130_fd_pr__nfet_01v8 w=10.0 l=0.15 ad=2.7 as=2.7 pd=20.54 ps=20.54
 
-* replica wordline, a decoder row loaded as one CK and CKB line
+* replica wordline, a decoder row loaded as one CK and CKB line, which also times the decoder's
+* address latches
 XREPLICAROW VDD VDD WLEN RWL RWLB VDD VSS row_decoder_row
 XNRWLGATE VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=39.0 l=0.20 ad=0 as=0 pd=0 ps=0 $ 60 access gates
 XPRWLDIFF VDD VDD RWL VDD sky130_fd_pr__pfet_01v8 w=13.44 l=0.40 ad=0 as=3.629 pd=0 ps=44.16 $ 32 set-device sources

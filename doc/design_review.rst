@@ -103,8 +103,8 @@ Second review
        overwritten.
      - high
      - The row decoder keeps its address in latches that are closed while WLEN is high and
-       while a dummy row driver is still above 10% of VDD, so the address cannot move while
-       any CK can be high.
+       while the replica wordline, a copy of one row on the same load, is still above 10% of
+       VDD, so the address cannot move while any CK can be high.
      - macro benches' reset case (exists); benches/blocks/timing.sp resets a write at tt, ss
        and ff and sees no other CK above 10% of VDD (exists, outside CI).
    * - R2
@@ -265,6 +265,12 @@ Review of the first circuit
      - Not fixed (doc/failures/supply_current_all_columns_drawn.rst).
      - a scratch macro with all 16 columns extracted (recorded); idd_all_columns_drawn in
        signoff/pending.
+   * - 27
+     - With writes flipping all 16 bits, idd read 0.622 mA at tt.
+     - medium
+     - The pattern flips every bit. The replica wordline times the decoder's latches in place
+       of its dummy row.
+     - idd on macro_fast at tt (CI).
 
 Review of the drawn column
 --------------------------

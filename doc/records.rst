@@ -516,11 +516,11 @@ tiles of CK and CKB.
      - 17.4 fF each
      - 77.0 fF, 41.6 fF
      - cells/batstore.sp and both slices
-   * - replica wordline RWL, RWLB, dummy row CK
+   * - replica wordline RWL, RWLB
      - 16 tiles
      - 17.4 fF
-     - 82 fF, 44.4 fF, 82 fF
-     - cells/timing.sp, cells/row_decoder.sp
+     - 82 fF, 44.4 fF
+     - cells/timing.sp
    * - PRE_N, WEP, SAE, RSTB
      - 2.09, 7.34, 6.47, 6.01 fF
      - 15.6 fF each
@@ -611,56 +611,66 @@ Supply current
 --------------
 
 idd is judged on macro_fast at tt, 1.8 V, 50 MHz with column 0 extracted and the other columns
-on their drawn bitline estimates, the same run as function_tt. Before the output latch, reset,
-address-margin and WEP changes at the end of this landing it read 0.5668 mA (/work/runs/cur_tt,
-200 ps step) and 0.5664 mA (/work/runs/cur_ms_tt, 1 ns step); the CI run below gives the figure
-of the circuit as it stands.
-Over the four cycles that the figure averages, the supply delivered 12.7 and 13.2 pC in the two
-writes and 9.7 and 9.8 pC in the two reads (/work/runs/cur_tt).
+on their drawn bitline estimates, the same run as function_tt. It is the mean over cycles 3 to 6
+of the pattern, two writes that flip all 16 bits of their word and two reads that change all 16
+outputs, which is the most charge that any data can cost
+(doc/failures/supply_current_flipping_data.rst). Outside CI, ``signoff sim
+signoff/batstore.toml macro_fast --corner tt --at vdd=1.8`` read 0.5806 mA (/work/runs/i20_m2_tt)
+and 0.5584 mA with ``--schematic`` (/work/runs/i20_m2_sch_tt). The supply delivered 13.5 and
+14.4 pC in the two writes and 9.2 pC in each read. The CI run below gives the figure of record.
+
+A scratch copy of that deck with each block on its own supply (1 mOhm sense resistors and
+``.option rshunt=1e15``, run as plain ngspice, /work/runs/scr_split2) read 0.5767 mA and split
+the charge of one write and one read of the averaged cycles as below, in pC.
 
 .. list-table::
    :header-rows: 1
 
-   * - part, one 50 MHz cycle pair (a write and a read)
-     - charge
-     - how it was found
-   * - bitlines in a write, both swung about 1.8 V in 16 columns
-     - 7.2 pC
-     - 2 x 16 x 125 fF x 1.8 V; both bitlines of columns 0 and 1 fell below 0.11 V
-   * - bitlines in a read, one swung 1.8 V and the other 0.25 V
-     - 4.1 pC
-     - 16 x 125 fF x 2.05 V
-   * - write capacitor of the replica, about 1.1 V
-     - 2.0 pC
-     - 50 um by 4 um of gate, RBL down to 0.6 V in writes
-   * - everything else (row and column wires, cells, amplifiers, output latches, control logic,
-       timing block, crowbar current)
-     - 9.6 pC
-     - by difference from the measured 22.9 pC
+   * - block
+     - write
+     - read
+     - what swings
+   * - 16 columns
+     - 7.77
+     - 4.49
+     - a flipping write swings both bitlines of a column (2 x 125 fF x 1.8 V is 0.45 pC), a read
+       one, plus the amplifier and output latch; column 0 extracted took 0.54 and 0.38 pC
+   * - timing block
+     - 4.10
+     - 2.93
+     - replica row, RBL with the write capacitor in writes (50 um by 4 um, swung about 1.1 V),
+       the PRE_N, WLEN, SAE and WEP drivers and their wires
+   * - row decoder
+     - 1.46
+     - 1.32
+     - the selected row's driver, CK and CKB, address latches and predecoders
+   * - control logic
+     - 0.54
+     - 0.46
+     - flops, clock gate and the GCLK buffer
+   * - total
+     - 13.87
+     - 9.20
+     -
 
-A bitline pair of the drawn column carries about 125 fF with its devices, so the bitlines take
-half of the supply current. A write costs two bitline swings in this cell, not the one that the
-plan assumed: the cell reads its old value onto the bitline that must end high while WEP waits
-for the sections, and the write driver then pulls that bitline back up. A read's wordline now
-falls straight from the replica, about 0.12 ns sooner, which saved 4 uA (0.5489 to 0.5452 mA,
-/work/runs/est_tt and /work/runs/ewl_tt). The split at SAE is about 1.3 V at tt and the
-bitline still reaches ground before CK falls, because the gates from the replica to SAE take
-0.3 to 0.4 ns while the bitline falls about 3 V/ns. A split of 0.3 V at SAE, as the plan asked,
-would need SAE within 0.1 ns of the wordline.
+A write costs two bitline swings in this cell when it flips the cell. The cell reads its old
+value onto the bitline that must end high while WEP waits for the sections, and the write driver
+then pulls that bitline back up. A read's wordline falls straight from the replica, but the
+bitline is at about 0.13 V when SAE rises, 0.38 ns after CK for the replica detector and 0.29 ns
+more for the gates to SAE, while the bitline falls about 2.5 V/ns (nominal copy of the mismatch
+slice at tt, 1.8 V, /work/runs/scr_tt2). A split of 0.3 V at SAE, as the plan asked, would need
+SAE within 0.1 ns of the wordline.
 
 With every column extracted
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A scratch macro with all 16 columns taken from the extraction (``build/probe/batstore16.sp``,
-the row and column wire estimates removed because each extracted column carries its own, and
-``.option rshunt=1e15``, see doc/failures/extracted_operating_point.rst) ran macro_fast at tt
-with 1 ns steps: no error, access 2.878 ns, idd 0.627 mA (``signoff sim build/probe/probe.toml
-macro_fast16 --corner tt``, /work/runs/all16_tt). That is 60 uA, 4 uA a column, above the row's
-own circuit, for the wiring of the storage nodes, amplifier, output latch and write driver
-that the schematic columns lack, and it is over the 0.6 mA limit
-(doc/failures/supply_current_all_columns_drawn.rst). On the tile and circuit before this
-landing's changes the same kind of run read 0.582 mA (/work/runs/hB/macro_fast16, 200 ps steps,
-the old row and replica estimates).
+A scratch copy of the macro_fast deck at tt with all 16 columns taken from the extraction (the
+row and column wire estimates removed because each extracted column carries its own, and
+``.option rshunt=1e15``, see doc/failures/extracted_operating_point.rst), run as plain ngspice,
+gave no error, access 2.987 ns and idd 0.6400 mA (/work/runs/all16). That is 59 uA, about 4 uA a
+column, above the row's own circuit, for the wiring of the storage nodes, amplifier, output
+latch and write driver that the schematic columns lack, and it is over the 0.6 mA limit
+(doc/failures/supply_current_all_columns_drawn.rst).
 
 Precharge
 ---------

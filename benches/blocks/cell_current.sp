@@ -41,7 +41,7 @@ XBMODE MODE_IN VSS VSS VDD VDD MODE sky130_fd_sc_hd__buf_2
 XBRST RST_IN VSS VSS VDD VDD RST_N sky130_fd_sc_hd__buf_2
 
 * timing and one decoder row
-XTIM GCLK WE MODE RST_N WLEN PRE_N SAE WEP VDD VSS timing
+XTIM GCLK WE MODE RST_N WLEN RWL PRE_N SAE WEP VDD VSS timing
 XROW VDD VDD WLEN CK0 CKB0 VDD VSS row_decoder_row
 
 * the other 15 rows on WLEN, the other 14 cells of the row, the other columns on PRE_N, SAE and WEP

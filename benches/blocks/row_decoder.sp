@@ -44,7 +44,12 @@ XBA3 A3_SRC 0 0 VDD VDD A3 sky130_fd_sc_hd__buf_2
 XBW WLEN_SRC 0 0 VDD VDD WLEN sky130_fd_sc_hd__buf_16
 CWLEN WLEN 0 12f
 
-XDEC A0 A1 A2 A3 WLEN CK0 CK1 CK2 CK3 CK4 CK5 CK6 CK7 CK8 CK9 CK10 CK11 CK12 CK13 CK14 CK15
+* replica wordline as the timing block makes it, a row on WLEN with one row's load
+XREPLICA VDD VDD WLEN RWL RWLB VDD 0 row_decoder_row
+XRWLLOAD RWL VDD 0 bench_ck_line
+XRWLBLOAD RWLB 0 bench_ckb_line
+
+XDEC A0 A1 A2 A3 WLEN RWL CK0 CK1 CK2 CK3 CK4 CK5 CK6 CK7 CK8 CK9 CK10 CK11 CK12 CK13 CK14 CK15
 + CKB0 CKB1 CKB2 CKB3 CKB4 CKB5 CKB6 CKB7 CKB8 CKB9 CKB10 CKB11 CKB12 CKB13 CKB14 CKB15 VDD 0 row_decoder
 
 XCK0 CK0 VDD 0 bench_ck_line
@@ -86,7 +91,7 @@ ISTRIKECKB CKB3 0 EXP(0 7m 91n 45p 91n 145p)
 
 .control
 set num_threads=1
-save v(VDD) v(WLEN) v(XDEC.DUMMY_CK) v(XDEC.OPEN)
+save v(VDD) v(WLEN) v(RWL) v(XDEC.OPEN)
 + v(CK0) v(CK1) v(CK2) v(CK3) v(CK4) v(CK5) v(CK6) v(CK7) v(CK8) v(CK9) v(CK10) v(CK11) v(CK12) v(CK13) v(CK14) v(CK15)
 + v(CKB0) v(CKB1) v(CKB2) v(CKB3) v(CKB4) v(CKB5) v(CKB6) v(CKB7) v(CKB8) v(CKB9) v(CKB10) v(CKB11) v(CKB12) v(CKB13) v(CKB14) v(CKB15)
 tran 5p 95n
@@ -153,14 +158,14 @@ while p <= 16
     let skew_ps = abs(ckdown - ckbup) * 1e12
   end
 
-* latches reopen only after the dummy row and the sampled row are below 10%
-  let dummylow = 1
+* latches reopen only after the replica wordline and the sampled row are below 10%
+  let replicalow = 1
   let rowlow = 1
   let opened = 0
-  meas tran dummylow when v(XDEC.DUMMY_CK)=$&tenth fall=1 td=$&t3
+  meas tran replicalow when v(RWL)=$&tenth fall=1 td=$&t3
   meas tran rowlow when v(CK$&row)=$&tenth fall=1 td=$&t3
   meas tran opened when v(XDEC.OPEN)=$&half rise=1 td=$&t3
-  let lastlow = dummylow
+  let lastlow = replicalow
   if rowlow > lastlow
     let lastlow = rowlow
   end

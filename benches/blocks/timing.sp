@@ -75,10 +75,10 @@ CA1 A1 0 7.2f
 CA2 A2 0 7.2f
 CA3 A3 0 7.2f
 
-XTIM GCLK WE MODE RST_N WLEN PRE_N SAE WEP VDD 0 timing
+XTIM GCLK WE MODE RST_N WLEN RWL PRE_N SAE WEP VDD 0 timing
 CWLEN WLEN 0 12f
 
-XDEC A0 A1 A2 A3 WLEN CK0 CK1 CK2 CK3 CK4 CK5 CK6 CK7 CK8 CK9 CK10 CK11 CK12 CK13 CK14 CK15
+XDEC A0 A1 A2 A3 WLEN RWL CK0 CK1 CK2 CK3 CK4 CK5 CK6 CK7 CK8 CK9 CK10 CK11 CK12 CK13 CK14 CK15
 + CKB0 CKB1 CKB2 CKB3 CKB4 CKB5 CKB6 CKB7 CKB8 CKB9 CKB10 CKB11 CKB12 CKB13 CKB14 CKB15 VDD 0 row_decoder
 
 * wordline loads, with the column 0 cells on BL0 and BLB0
@@ -167,7 +167,7 @@ CBLB15 BLB15 0 28f
 
 .control
 set num_threads=1
-save v(VDD) v(GCLK) v(RST_N) v(WLEN) v(PRE_N) v(SAE) v(WEP) v(XTIM.RWL) v(XTIM.RBL) v(BL0) v(BLB0)
+save v(VDD) v(GCLK) v(RST_N) v(WLEN) v(PRE_N) v(SAE) v(WEP) v(RWL) v(XTIM.RBL) v(BL0) v(BLB0)
 + v(A0) v(A1) v(A2) v(A3) v(XDEC.P0) v(XDEC.P1) v(XDEC.P2) v(XDEC.P3)
 + v(XDEC.Q0) v(XDEC.Q1) v(XDEC.Q2) v(XDEC.Q3)
 + v(CK0) v(CK1) v(CK2) v(CK3) v(CK4) v(CK5) v(CK6) v(CK7) v(CK8) v(CK9) v(CK10) v(CK11) v(CK12) v(CK13) v(CK14) v(CK15)
@@ -272,7 +272,7 @@ while k < 6
 * precharge returns after RWL is below 10%
   let rwllow = 1
   let prestart = 0
-  meas tran rwllow when v(XTIM.RWL)=$&tenth fall=1 td=$&tstart
+  meas tran rwllow when v(RWL)=$&tenth fall=1 td=$&tstart
   meas tran prestart when v(PRE_N)=$&half fall=1 td=$&tstart
   if (prestart - rwllow) * 1e12 < pre_after_rwl_ps
     let pre_after_rwl_ps = (prestart - rwllow) * 1e12
@@ -402,7 +402,7 @@ let wepwindow = wlendown + 0.5e-9
 meas tran wepmax max v(WEP) from=$&wepwindow to=79.9n
 let rwllow = 1
 let prestart = 0
-meas tran rwllow when v(XTIM.RWL)=$&tenth fall=1 td=$&rstfall
+meas tran rwllow when v(RWL)=$&tenth fall=1 td=$&rstfall
 meas tran prestart when v(PRE_N)=$&half fall=1 td=$&rstfall
 let reset_pre_after_rwl_ps = (prestart - rwllow) * 1e12
 
