@@ -613,7 +613,7 @@ Supply current
 idd is judged on macro_fast at tt, 1.8 V, 50 MHz with column 0 extracted and the other columns
 on their drawn bitline estimates, the same run as function_tt. It is the mean over cycles 3 to 6
 of the pattern, two writes that flip all 16 bits of their word and two reads that change all 16
-outputs, which is the most charge that any data can cost
+outputs, so every write swings both bitlines of every column
 (doc/failures/supply_current_flipping_data.rst). Outside CI, ``signoff sim
 signoff/batstore.toml macro_fast --corner tt --at vdd=1.8`` read 0.5806 mA (/work/runs/i20_m2_tt)
 and 0.5584 mA with ``--schematic`` (/work/runs/i20_m2_sch_tt). The supply delivered 13.5 and
@@ -755,14 +755,12 @@ against 0.56684 mA, 866 against 1,324 accepted time points, 292 against 351 s of
 macro_fast now takes 1 ns. macro_lv with 4 ns against its 1 ns at ss, -40 C, 1.4 V
 (/work/runs/lv4_ss) wrote word 15 early and read 17 wrong bits, so macro_lv keeps 1 ns.
 
-CI run of commit cdfdf85
+CI run of commit 91d420f
 ------------------------
 
-``.ci/run`` on a clean clone with an empty HOME took 5,794 s (96.6 minutes) and ended in SIGNOFF
-FAIL for batstore (signoff 5,698 s wall, 16,857 CPU-s) and SIGNOFF PASS for the column
-(161 s). The failure was 8 of 40 mismatch samples that started from a false operating point
-(doc/failures/mismatch_false_operating_point.rst); the shunt that cures it went in afterwards,
-and CI was not run again. Figures, column 0 extracted:
+``.ci/run`` on a clean clone with an empty HOME took 4,833 s (80.6 minutes) and ended in SIGNOFF
+OPEN for batstore (signoff 4,753 s wall, 14,053 CPU-s), where everything that failed is in
+signoff/pending, and SIGNOFF PASS for the column (130 s). Figures, column 0 extracted:
 
 .. list-table::
    :header-rows: 1
@@ -770,24 +768,25 @@ and CI was not run again. Figures, column 0 extracted:
    * - bench
      - figures
    * - macro_fast
-     - no error at any corner; access 2.98 ns (tt, 1.8 V), 3.13 to 4.58 ns at 1.62 V (ss the
-       slowest); idd 0.5727 mA at tt
+     - no error at any corner; access 2.98 ns (tt, 1.8 V), 3.14 to 4.58 ns at 1.62 V (ss the
+       slowest); idd 0.5806 mA at tt over writes that flip all 16 bits
    * - macro_lv
-     - no error; access 5.53 to 10.29 ns (ss the slowest)
+     - no error; access 5.53 to 10.19 ns (ss the slowest)
    * - seu_fast
-     - no bit lost, no sequence bit lost, no read error at any corner; onsets within 1.03 ps;
-       core recovery 1.76 to 2.89 ns
+     - no bit lost, no sequence bit lost, no read error at any corner; onsets within 0.99 ps;
+       core recovery 1.77 to 2.92 ns
    * - seu_lv
-     - no bit lost in any case that ran; tt, ff and fs accepted every case; ss refused one QP
-       strike and sf three (doc/failures/p_section_split_lv_drawn.rst)
+     - no bit lost in any case that ran; onsets within 1.07 ps; tt, ff and fs accepted every
+       case; ss refused one QP strike (split 0.294 V) and sf three (0.223 to 0.293 V)
+       (doc/failures/p_section_split_lv_drawn.rst)
    * - mismatch_lv
-     - 32 samples: margin_mv 1267 to 1379 (sigma/mean 0.024), write_ratio at worst 0.472
+     - 40 samples: margin_mv 1274 to 1375 (sigma/mean 0.0188), write_ratio 0.349 to 0.470
    * - reset_fast
      - no error at any corner
    * - standby
-     - 118.5 uA at ff, 125 C, 1.98 V
+     - 114.4 uA at ff, 125 C, 1.98 V
    * - column_read (column configuration)
-     - split 1599 mV at ss, 1790 mV at tt, 1971 mV at ff
+     - split 1599 mV at ss
 
 Analysis CPU by bench, from the table that ``.ci/run`` prints:
 
@@ -801,42 +800,44 @@ Analysis CPU by bench, from the table that ``.ci/run`` prints:
      - budget s
    * - macro_fast
      - 7
-     - 1,906
-     - 438
+     - 2,002
+     - 396
      - 450
    * - macro_lv
      - 5
      - 2,141
-     - 480
+     - 511
      - 450
    * - seu_fast
      - 5
-     - 2,602
-     - 662
+     - 2,150
+     - 551
      - 250
    * - seu_lv
      - 5
-     - 3,253
-     - 749
+     - 2,601
+     - 602
      - 500
    * - mismatch_lv
      - 40
-     - 4,208
-     - 127
+     - 3,270
+     - 95
      - 30
    * - reset_fast
      - 5
-     - 367
-     - 94
+     - 320
+     - 83
      - 90
    * - standby
      - 1
-     - 251
-     - 251
+     - 283
+     - 283
      - 120
 
-The mismatch samples cost three to four times their budget, because the offset search runs on
-the whole slice, and the strike benches twice theirs.
+macro_fast and macro_lv now run ten cycles of the pattern where they ran seven, and took 2,002
+and 2,141 s against 1,906 and 2,141 s in the CI run of commit cdfdf85. The mismatch samples cost two to three times their
+budget, because the offset search runs on the whole slice, and the strike benches up to twice
+theirs.
 
 Earlier findings still in force
 -------------------------------

@@ -48,14 +48,14 @@ See doc/design_review.rst for why the published 18-transistor arrangement was no
 Figures with column 0 extracted and the rest schematic with wire loads estimated from the drawn
 column, worst over the corners named: tt (27 C), ss (-40 C), ff (125 C), sf and fs (-40 C).
 Fast-mode access is at 1.62 V and low-voltage access at 1.4 V at every corner. Every figure but
-the critical charge comes from `.ci/run` on a clean clone of commit cdfdf85
-(build/signoff/batstore and build/signoff/column of that clone, 96.6 minutes, SIGNOFF FAIL because
-8 mismatch samples started from a false operating point; the shunt that cures it was added
-afterwards and CI was not run again); the critical charge comes from
-a make target outside CI on a single schematic cell. idd is judged on the macro_fast run at tt
-with column 0 extracted, as the plan names; with all 16 columns extracted it reads 0.627 mA
-(doc/failures/supply_current_all_columns_drawn.rst). doc/records.rst holds the runs behind
-these figures with their commands.
+the critical charge comes from `.ci/run` on a clean clone of commit 91d420f
+(build/signoff/batstore and build/signoff/column of that clone, 80.6 minutes, SIGNOFF OPEN for
+batstore and SIGNOFF PASS for the column); the critical charge comes from a make target outside
+CI on a single schematic cell. idd is the mean over two writes that flip all 16 bits of their
+word and two reads that change all 16 outputs, so every write swings both bitlines of every
+column. It is judged on the macro_fast run at tt with column 0 extracted, as the plan names. With all 16 columns
+extracted it reads 0.640 mA, over its limit (doc/failures/supply_current_all_columns_drawn.rst).
+doc/records.rst holds the runs behind these figures with their commands.
 
 | row | limit | figure | run |
 |---|---|---|---|
@@ -63,18 +63,18 @@ these figures with their commands.
 | function_fast, wrong bits, every corner | 0 | 0 | macro_fast, column 0 extracted |
 | function_lv, wrong bits, 1.4 V, every corner | 0 | 0 | macro_lv, column 0 extracted |
 | read_fast, clock to last Q, 50 MHz, 1.62 V | 8 ns | 4.58 ns (ss) | macro_fast, column 0 extracted |
-| read_lv, clock to last Q, 10 MHz, 1.4 V | 40 ns | 10.29 ns (ss) | macro_lv, column 0 extracted |
-| idd, mean supply current, 50 MHz, tt, 1.8 V | 0.6 mA | 0.573 mA | macro_fast, column 0 extracted |
-| margin_lv, sigma/mean of split minus own amplifier's offset | 0.1666 | 0.024 on the 32 samples that gave a figure (8 started from a false operating point) | mismatch_lv, column 0 extracted |
-| write_lv, flip over write pulse | 0.7 | 0.472 (worst of the 32 samples that gave a figure) | mismatch_lv, column 0 extracted |
-| seu_fast, bits lost, 1.62 V | 0 | 0 at every corner, onsets within 1.03 ps | seu_fast, column 0 extracted |
+| read_lv, clock to last Q, 10 MHz, 1.4 V | 40 ns | 10.19 ns (ss) | macro_lv, column 0 extracted |
+| idd, mean supply current, 50 MHz, tt, 1.8 V, every bit flipping | 0.6 mA | 0.581 mA | macro_fast, column 0 extracted |
+| margin_lv, sigma/mean of split minus own amplifier's offset | 0.1666 | 0.0188 (40 samples) | mismatch_lv, column 0 extracted |
+| write_lv, flip over write pulse | 0.7 | 0.470 (worst of 40 samples) | mismatch_lv, column 0 extracted |
+| seu_fast, bits lost, 1.62 V | 0 | 0 at every corner, onsets within 0.99 ps | seu_fast, column 0 extracted |
 | seu_fast read errors, strike during a read | 0 | 0 at every corner | seu_fast, column 0 extracted |
 | seu_lv, bits lost, 1.4 V | 0 | 0 in every case that ran; at ss and sf the landing check refuses one and three QP strikes (pending) | seu_lv, column 0 extracted |
 | recovery_fast at ss (stretch) | 2 ns | 20 ns (section nodes); core nodes 2.52 ns | seu_fast, column 0 extracted |
-| recovery_lv at ss (stretch) | 2 ns | 100 ns (section nodes); core nodes 3.69 ns | seu_lv, column 0 extracted |
+| recovery_lv at ss (stretch) | 2 ns | 100 ns (section nodes); core nodes 3.68 ns | seu_lv, column 0 extracted |
 | smallest critical charge, ss, -40 C | 0.7 pC | 4.05 pC (QB2 low, 1.4 V) | make critical_charge, single cell, schematic |
 | reset_pulse, errors after 0.5 ns RST_N pulses, 1.62 V | 0 | 0 at every corner | reset_fast, column 0 extracted |
-| standby at ff, 125 C, 1.98 V (stretch) | 2 uA | 118.5 uA (not met) | standby, column 0 extracted |
+| standby at ff, 125 C, 1.98 V (stretch) | 2 uA | 114.4 uA (not met) | standby, column 0 extracted |
 | read_split of the drawn column alone, SAE 1.2 ns after CK | 120 mV | 1599 mV (ss) | column_read, extracted |
 
 Every binding strike case hits a cell that a write has flipped, so that both of its sections
@@ -86,9 +86,7 @@ The column is drawn (layout/column.tcl, `make layout`) and is clean in DRC and L
 configuration, signoff/column.toml, whose row and planted layout fault pass. signoff/batstore.toml
 lists it with its layout, so every struck and measured cell sits in an extracted column. signoff
 still prints the rows as met "on the schematic", because the blocks around the column are not
-drawn. idd is judged on the run with column 0 extracted, which the plan names; with all 16
-columns extracted it reads 0.627 mA, over its limit (doc/failures/supply_current_all_columns_drawn.rst).
-The model rows, the logic bench and flow, and two of the planted circuit faults and the logic
+drawn. The model rows, the logic bench and flow, and two of the planted circuit faults and the logic
 fault are not built yet. signoff/pending lists every open item with its reason.
 
 ## Set-up
