@@ -619,9 +619,9 @@ signoff/batstore.toml macro_fast --corner tt --at vdd=1.8`` read 0.5806 mA (/wor
 and 0.5584 mA with ``--schematic`` (/work/runs/i20_m2_sch_tt). The supply delivered 13.5 and
 14.4 pC in the two writes and 9.2 pC in each read. The CI run below gives the figure of record.
 
-A scratch copy of that deck with each block on its own supply (1 mOhm sense resistors and
-``.option rshunt=1e15``, run as plain ngspice, /work/runs/scr_split2) read 0.5767 mA and split
-the charge of one write and one read of the averaged cycles as below, in pC.
+A scratch copy of that deck, column 0 extracted, with each block on its own supply (1 mOhm sense
+resistors and ``.option rshunt=1e15``, run as plain ngspice, /work/runs/scr_split2) read
+0.5767 mA and split the charge of one write and one read of the averaged cycles as below, in pC.
 
 .. list-table::
    :header-rows: 1
@@ -658,7 +658,7 @@ value onto the bitline that must end high while WEP waits for the sections, and 
 then pulls that bitline back up. A read's wordline falls straight from the replica, but the
 bitline is at about 0.13 V when SAE rises, 0.38 ns after CK for the replica detector and 0.29 ns
 more for the gates to SAE, while the bitline falls about 2.5 V/ns (nominal copy of the mismatch
-slice at tt, 1.8 V, /work/runs/scr_tt2). A split of 0.3 V at SAE, as the plan asked, would need
+slice at tt, 1.8 V, column 0 extracted, /work/runs/scr_tt2). A split of 0.3 V at SAE, as the plan asked, would need
 SAE within 0.1 ns of the wordline.
 
 With every column extracted
