@@ -719,6 +719,17 @@ at 1.5 um so that the stack pulls down about as hard as the two 1 um devices did
 not measured again on the present block. The pair first sat after the NAND (/work/runs/hA/after1, 185.3 ps at ff, -40 C), where it
 also delayed WLEN's fall and lengthened a fast read's pulse at ss, 1.4 V from 2.001 to 2.108 ns.
 
+Input hold time
+---------------
+
+The README's hold-time figure comes from a case run outside the project's benches, whose
+stimuli change their inputs half a period before the edge: fast mode, 50 MHz, inputs through kit
+buf_2 cells with 100 ps source edges, each Q loaded by a kit inv_1 and 20 fF, writes and reads
+of two words. With every input changing 0.1 ns after the rising CLK edge, the macro took the
+next cycle's values at tt (1.8 V, 27 C), ss (1.62 V, -40 C) and ff (1.98 V, -40 C); with 0.3 ns,
+at ss, 1.62 V, -40 C. Its deck is not in the project, and its report gives neither a command, a
+run folder nor whether column 0 was the drawn column, so none is recorded here.
+
 Offset of column 0's own amplifier
 ----------------------------------
 

@@ -32,6 +32,11 @@ logic are schematic, with wire loads estimated from the drawn column.
                     | Q[15:0]
 ```
 
+The inputs are registered behind the clock gate and its buffer, so A, D, WEN, CEN and MODE must
+stay stable after the rising CLK edge for longer than that clock path's delay. Setup and hold
+times have not been characterised, and inputs that change 0.3 ns after the edge are taken into
+that cycle at ss, 1.62 V, -40 C.
+
 ## The bit cell
 
 Each cell has 28 transistors: an interlocked four-node core (Q, QB, Q2, QB2) with four access
