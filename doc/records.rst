@@ -850,6 +850,12 @@ and 2,141 s against 1,906 and 2,141 s in the CI run of commit cdfdf85. The misma
 budget, because the offset search runs on the whole slice, and the strike benches up to twice
 theirs.
 
+``.ci/run`` on a clean clone of commit c9b2ea7, whose cells and benches are those of 91d420f,
+gave the same figures and took 5,513 s (91.9 minutes; signoff 5,438 s wall, 16,036 CPU-s).
+Analysis CPU by bench was macro_fast 2,296 s, macro_lv 2,595 s, seu_fast 2,493 s, seu_lv
+2,957 s, mismatch_lv 3,546 s, reset_fast 326 s and standby 292 s, 14,505 s in all against
+12,766 s, so the same runs cost about 14% more from one run to the next on this machine.
+
 Earlier findings still in force
 -------------------------------
 
