@@ -655,11 +655,11 @@ resistors and ``.option rshunt=1e15``, run as plain ngspice, /work/runs/scr_spli
 
 A write costs two bitline swings in this cell when it flips the cell. The cell reads its old
 value onto the bitline that must end high while WEP waits for the sections, and the write driver
-then pulls that bitline back up. A read's wordline falls straight from the replica, but the
-bitline is at about 0.13 V when SAE rises, 0.38 ns after CK for the replica detector and 0.29 ns
-more for the gates to SAE, while the bitline falls about 2.5 V/ns (nominal copy of the mismatch
-slice at tt, 1.8 V, column 0 extracted, /work/runs/scr_tt2). A split of 0.3 V at SAE, as the plan asked, would need
-SAE within 0.1 ns of the wordline.
+then pulls that bitline back up. A read's wordline falls straight from the replica, but the bitline
+is at about 0.13 V when SAE rises, 0.38 ns after CK for the replica detector and 0.29 ns more for
+the gates to SAE, while the bitline falls about 2.5 V/ns (nominal copy of the mismatch slice at tt,
+1.8 V, column 0 extracted, /work/runs/scr_tt2). A split of 0.3 V at SAE, as the plan asked, would
+need SAE within 0.1 ns of the wordline.
 
 With every column extracted
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -685,11 +685,11 @@ precharge).
 Address margin
 --------------
 
-One more inverter pair (2.0 um and 1.0 um) now takes READY to the WLEN NAND, so only WLEN's
-rising edge moves and the pulses keep their width. The timing block bench
-(``benches/blocks/timing.sp``, cut after its first pass, schematic, run as plain ngspice on a
-copy of the deck with ``.lib``, ``.temp`` and ``vdd`` edited, /work/runs/hA/before and
-/work/runs/hA/after2) read, before and after:
+One more inverter pair (2.0 um and 1.0 um) now takes READY to the WLEN NAND, so only WLEN's rising
+edge moves and the pulses keep their width. The timing block bench (``benches/blocks/timing.sp``,
+cut after its first pass, schematic, run as plain ngspice on a copy of the deck with ``.lib``,
+``.temp`` and ``vdd`` edited, /work/runs/hA/before and /work/runs/hA/after2) read, before and
+after:
 
 .. list-table::
    :header-rows: 1
@@ -714,10 +714,11 @@ copy of the deck with ``.lib``, ``.temp`` and ``vdd`` edited, /work/runs/hA/befo
      - 2.217 to 2.318 ns
 
 access_errors was 0 at every crossing. These runs used the timing block of commit 1079081. This
-landing also gave the WLEN NAND a third device in series (the read-done input), with the three
-at 1.5 um so that the stack pulls down about as hard as the two 1 um devices did. The margin was
-not measured again on the present block. The pair first sat after the NAND (/work/runs/hA/after1, 185.3 ps at ff, -40 C), where it
-also delayed WLEN's fall and lengthened a fast read's pulse at ss, 1.4 V from 2.001 to 2.108 ns.
+landing also gave the WLEN NAND a third device in series (the read-done input), with the three at
+1.5 um so that the stack pulls down about as hard as the two 1 um devices did. The margin was not
+measured again on the present block. The pair first sat after the NAND (/work/runs/hA/after1,
+185.3 ps at ff, -40 C), where it also delayed WLEN's fall and lengthened a fast read's pulse at ss,
+1.4 V from 2.001 to 2.108 ns.
 
 Input hold time
 ---------------
@@ -845,10 +846,10 @@ Analysis CPU by bench, from the table that ``.ci/run`` prints:
      - 283
      - 120
 
-macro_fast and macro_lv now run ten cycles of the pattern where they ran seven, and took 2,002
-and 2,141 s against 1,906 and 2,141 s in the CI run of commit cdfdf85. The mismatch samples cost two to three times their
-budget, because the offset search runs on the whole slice, and the strike benches up to twice
-theirs.
+macro_fast and macro_lv now run ten cycles of the pattern where they ran seven, and took 2,002 and
+2,141 s against 1,906 and 2,141 s in the CI run of commit cdfdf85. The mismatch samples cost two to
+three times their budget, because the offset search runs on the whole slice, and the strike benches
+up to twice theirs.
 
 ``.ci/run`` on a clean clone of commit c9b2ea7, whose cells and benches are those of 91d420f,
 gave the same figures and took 5,513 s (91.9 minutes; signoff 5,438 s wall, 16,036 CPU-s).

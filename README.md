@@ -52,15 +52,15 @@ See doc/design_review.rst for why the published 18-transistor arrangement was no
 
 Figures with column 0 extracted and the rest schematic with wire loads estimated from the drawn
 column, worst over the corners named: tt (27 C), ss (-40 C), ff (125 C), sf and fs (-40 C).
-Fast-mode access is at 1.62 V and low-voltage access at 1.4 V at every corner. Every figure but
-the critical charge comes from `.ci/run` on a clean clone of commit 91d420f
-(build/signoff/batstore and build/signoff/column of that clone, 80.6 minutes, SIGNOFF OPEN for
-batstore and SIGNOFF PASS for the column); the critical charge comes from a make target outside
-CI on a single schematic cell. idd is the mean over two writes that flip all 16 bits of their
-word and two reads that change all 16 outputs, so every write swings both bitlines of every
-column. It is judged on the macro_fast run at tt with column 0 extracted, as the plan names. With all 16 columns
-extracted it reads 0.640 mA, over its limit (doc/failures/supply_current_all_columns_drawn.rst).
-doc/records.rst holds the runs behind these figures with their commands.
+Fast-mode access is at 1.62 V and low-voltage access at 1.4 V at every corner. Every figure but the
+critical charge comes from `.ci/run` on a clean clone of commit 91d420f (build/signoff/batstore and
+build/signoff/column of that clone, 80.6 minutes, SIGNOFF OPEN for batstore and SIGNOFF PASS for
+the column); the critical charge comes from a make target outside CI on a single schematic cell.
+idd is the mean over two writes that flip all 16 bits of their word and two reads that change all
+16 outputs, so every write swings both bitlines of every column. It is judged on the macro_fast run
+at tt with column 0 extracted, as the plan names. With all 16 columns extracted it reads 0.640 mA,
+over its limit (doc/failures/supply_current_all_columns_drawn.rst). doc/records.rst holds the runs
+behind these figures with their commands.
 
 | row | limit | figure | run |
 |---|---|---|---|
